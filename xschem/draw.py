@@ -42,9 +42,6 @@ class Cell:
     def cmim(self, name, top, bottom, side, why):
         self.add("cmim", name, {"c0": top, "c1": bottom}, dict(w=side, l=side), why)
 
-    def wire(self, name, net, femto):
-        self.add("cpara", name, {"c0": net, "c1": "VSS"}, dict(c=femto), "wire estimate")
-
 
 def um(value):
     return f"{value:g}u"
@@ -56,7 +53,6 @@ SYMBOLS = {
     "npn": ("sg13g2_pr/npn13G2.sym", {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)}),
     "rppd": ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)}),
     "cmim": ("sg13g2_pr/cap_cmim.sym", {"c0": (0, -30), "c1": (0, 30)}),
-    "cpara": ("sg13g2_pr/cap_cpara.sym", {"c0": (0, -30), "c1": (0, 30)}),
 }
 
 
@@ -70,9 +66,7 @@ def attributes(kind, name, params):
                 f"format=\"@spiceprefix@name @pinlist @model Nx=@Nx selft=0\"")
     if kind == "rppd":
         return f"name={name} w={params['w']:g}e-6 l={params['l']:g}e-6 model=rppd body=VSS spiceprefix=X b=0 m=1"
-    if kind == "cmim":
-        return f"name={name} model=cap_cmim w={params['w']:g}e-6 l={params['l']:g}e-6 m=1 spiceprefix=X"
-    return f"name={name} model=cparasitic C={params['c']:g}f spiceprefix=X"
+    return f"name={name} model=cap_cmim w={params['w']:g}e-6 l={params['l']:g}e-6 m=1 spiceprefix=X"
 
 
 def schematic(cell):
@@ -108,9 +102,6 @@ def ptat():
     for index in range(200):
         cell.npn(f"Q8_{index + 1}", "C8", "VB", "E8", "Q8: 8M units")
     cell.rppd("RPTAT", "E8", "VSS", 111, "R_PTAT ~29 kOhm: 2.0 uA at 50 C")
-    cell.wire("CW1", "PG_P", 40)
-    cell.wire("CW2", "VB", 20)
-    cell.wire("CW3", "E8", 10)
     return cell
 
 
@@ -121,7 +112,6 @@ def ota():
     cell.pmos("M2", "OUT", "INN", "TAIL", "VDD", (8, 40), "matched to M1")
     cell.nmos("M3", "MIR", "MIR", "VSS", "VSS", (10, 24), "moderate inversion: low gm for offset, floor ~0.3 V")
     cell.nmos("M4", "OUT", "MIR", "VSS", "VSS", (10, 24), "matched to M3")
-    cell.wire("CW1", "OUT", 20)
     return cell
 
 
@@ -154,11 +144,6 @@ def vbe2i():
             cell.nmos(f"MS{bit}_{2 * pair + 1}", nodes[2 * pair + 1], f"TRIM{bit}", out, "VSS", SWITCH, "Kelvin tap switch, gate only")
             merged.append(out)
         nodes = merged
-    cell.wire("CW1", "PG_C", 40)
-    cell.wire("CW2", "VBE", 20)
-    cell.wire("CW3", "RTOP", 20)
-    cell.wire("CW4", "TAP", 20)
-    cell.wire("CW5", "GATE", 10)
     return cell
 
 
@@ -186,8 +171,6 @@ def bridge():
     cell.nmos("MNY", "VPC", "VNC", "VSS", "VSS", (1.5, 16), "copies MNX into the PMOS bias")
     cell.pmos("MPY", "VPC", "VPC", "SY", "VDD", (1, 16), "1/4 of the unit: VPC = VDD - VSG - VDSAT")
     cell.pmos("MPYS", "SY", "ENB", "VDD", "VDD", SWITCH, "opens the bias diode while VPC is parked")
-    for net, femto in (("PG_P", 40), ("PG_C", 40), ("NREF_P", 30), ("NREF_C", 30), ("OUTP", 50), ("OUTN", 50)):
-        cell.wire(f"CW_{net}", net, femto)
     return cell
 
 
