@@ -1,0 +1,369 @@
+# tsense_ptat layout: Q1:Q8 common-centroid npn13G2 array, QB diodes, R_PTAT and the cascoded mirror
+
+namespace eval ptat {
+    variable pitch_x 5.8
+    variable pitch_y 6.21
+
+    # Q1:Q8 array, top row first: 1 is a Q1 unit (diode on VB, emitter VSS), 8 a Q8 unit.
+    # Q1 sits on a stride-3 lattice about the centre, so each Q1 unit has eight Q8 neighbours.
+    variable array_map {
+        888888888888888
+        818818818818818
+        888888888888888
+        888888888888888
+        818818818818818
+        888888888888888
+        888888888888888
+        818818818818818
+        888888888888888
+        888888888888888
+        818818818818818
+        888888888888888
+        888888888888888
+        818818818818818
+        888888888888888
+    }
+    variable qb_map {
+        11
+        11
+    }
+}
+
+proc ptat::rect {layer x1 y1 x2 y2} {
+    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    paint $layer
+}
+
+proc ptat::place {cell x y} {
+    getcell $cell child 0 0 parent [format %.3f $x] [format %.3f $y]
+}
+
+proc ptat::pin {name x width y_bottom y_top} {
+    set half [expr {$width / 2.0}]
+    rect metal2 [expr {$x - $half}] $y_bottom [expr {$x + $half}] $y_top
+    box values [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y_top - 0.5}]] \
+        [format %.3f [expr {$x + $half}]] [format %.3f $y_top]
+    label $name center metal2
+    port make
+}
+
+# via2 with both metals, on a strip of M2 or M3 already drawn
+proc ptat::via2 {x1 y1 x2 y2} {
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+# substrate tie on a shared Activ ring line of the kit npn13G2
+proc ptat::tie {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect psc [expr {$x1 + 0.17}] [expr {$middle - 0.1}] [expr {$x2 - 0.17}] [expr {$middle + 0.1}]
+        rect metal1 $x1 [expr {$middle - 0.18}] $x2 [expr {$middle + 0.18}]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        rect psc [expr {$middle - 0.1}] [expr {$y1 + 0.17}] [expr {$middle + 0.1}] [expr {$y2 - 0.17}]
+        rect metal1 [expr {$middle - 0.18}] $y1 [expr {$middle + 0.18}] $y2
+    }
+}
+
+# A block of kit npn13G2 units on shared rings. Bases run on one Metal1 line per row to a Metal2
+# lane left of each column; a unit's collector goes to that lane (diode) or to the lane on its
+# right (C8). A VSS emitter drops on Metal2 to the ring line below; an E8 emitter goes up to the
+# row's Metal3 track. Returns the column centres.
+proc ptat::npn_block {map x0 y0 base_top collector_top track_end} {
+    variable pitch_x
+    variable pitch_y
+    set rows [lreverse $map]
+    set row_count [llength $rows]
+    set col_count [string length [lindex $rows 0]]
+    set x_last [expr {$x0 + $pitch_x * ($col_count - 1)}]
+    set y_last [expr {$y0 + $pitch_y * ($row_count - 1)}]
+    set has_collector_lane [lrepeat $col_count 0]
+    set has_track [lrepeat $row_count 0]
+
+    # units
+    for {set row 0} {$row < $row_count} {incr row} {
+        set y [expr {$y0 + $pitch_y * $row}]
+        for {set col 0} {$col < $col_count} {incr col} {
+            set x [expr {$x0 + $pitch_x * $col}]
+            set role [string index [lindex $rows $row] $col]
+            set collector [expr {$role eq "8" ? "C8" : "base"}]
+            set emitter [expr {$role eq "8" ? "E8" : "VSS"}]
+            place npn13G2 $x $y
+
+            if {$collector eq "C8"} {
+                rect metal1 [expr {$x + 0.9}] [expr {$y + 1.01}] [expr {$x + 2.1}] [expr {$y + 1.25}]
+                rect via1 [expr {$x + 1.6}] [expr {$y + 1.01}] [expr {$x + 1.9}] [expr {$y + 1.25}]
+                lset has_collector_lane $col 1
+            } else {
+                rect metal1 [expr {$x - 2.1}] [expr {$y + 1.01}] [expr {$x - 0.9}] [expr {$y + 1.25}]
+                rect via1 [expr {$x - 1.9}] [expr {$y + 1.01}] [expr {$x - 1.6}] [expr {$y + 1.25}]
+            }
+
+            if {$emitter eq "E8"} {
+                via2 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+                lset has_track $row 1
+            } else {
+                rect metal2 [expr {$x - 0.3}] [expr {$y - 3.0}] [expr {$x + 0.3}] [expr {$y - 0.7}]
+                rect via1 [expr {$x - 0.2}] [expr {$y - 3.0}] [expr {$x + 0.2}] [expr {$y - 2.76}]
+            }
+            # base lane crossing
+            rect via1 [expr {$x - 1.9}] [expr {$y - 1.26}] [expr {$x - 1.6}] [expr {$y - 1.02}]
+        }
+        # base line and E8 track
+        rect metal1 [expr {$x0 - 2.1}] [expr {$y - 1.26}] [expr {$x_last + 0.975}] [expr {$y - 1.02}]
+        if {[lindex $has_track $row]} {
+            rect metal3 [expr {$x0 - 2.1}] [expr {$y - 0.6}] $track_end [expr {$y + 0.6}]
+        }
+    }
+
+    # lanes
+    set centres {}
+    for {set col 0} {$col < $col_count} {incr col} {
+        set x [expr {$x0 + $pitch_x * $col}]
+        lappend centres $x
+        rect metal2 [expr {$x - 2.0}] [expr {$y0 - 1.45}] [expr {$x - 1.5}] $base_top
+        if {[lindex $has_collector_lane $col]} {
+            rect metal2 [expr {$x + 1.5}] [expr {$y0 + 0.8}] [expr {$x + 2.0}] $collector_top
+        }
+    }
+
+    # substrate ties on every row line and on both outer sides
+    for {set row 0} {$row <= $row_count} {incr row} {
+        set y [expr {$y0 + $pitch_y * $row - 2.88}]
+        tie [expr {$x0 - 3.15}] [expr {$y - 0.25}] [expr {$x_last + 3.15}] [expr {$y + 0.25}]
+    }
+    foreach x [list [expr {$x0 - 2.9}] [expr {$x_last + 2.9}]] {
+        tie [expr {$x - 0.25}] [expr {$y0 - 3.13}] [expr {$x + 0.25}] [expr {$y_last + 3.58}]
+    }
+    return $centres
+}
+
+# Gates come out on Metal1 only (viagate 0), so the drain and source strips can leave on Metal2 at
+# either end; a tap puts its own Metal1 and Metal2 pad, kept under 0.3 um tall, on the gate contact.
+proc ptat::mos {device w l} {
+    return [magic::gencell_makecell sg13g2::$device w $w l $l nf 1 guard 1 viagate 0]
+}
+
+proc ptat::gate_tap {x half y1 y2} {
+    rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect via1 [expr {$x - $half + 0.1}] $y1 [expr {$x + $half - 0.1}] $y2
+}
+
+proc draw_tsense_ptat {} {
+    set kit $::env(PDK_ROOT)/ihp-sg13g2
+    set resistor build/layout/pcells/rppd_w1_l55p365.gds
+    if {![file exists $resistor]} {
+        exec $::env(PYTHON_EXE) layout/pcells.py
+    }
+    gds readonly true
+    if {[lsearch [cellname list allcells] npn13G2] < 0} {
+        gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    }
+    if {[lsearch [cellname list allcells] rppd_w1_l55p365] < 0} {
+        gds read $resistor
+    }
+
+    # devices
+    set pmos_long [ptat::mos sg13_hv_pmos 4 16]
+    set pmos_short [ptat::mos sg13_hv_pmos 4 2]
+    set nmos_cascode [ptat::mos sg13_hv_nmos 12 2]
+
+    file delete -force build/layout/tsense_ptat.mag
+    load tsense_ptat
+    box values 0 0 0 0
+
+    # floorplan
+    set x0 3.4
+    set y0 3.9
+    set x_last [expr {$x0 + 14 * $ptat::pitch_x}]
+    set y_last [expr {$y0 + 14 * $ptat::pitch_y}]
+    set spine_x1 [expr {$x_last + 3.6}]
+    set spine_x2 [expr {$x_last + 4.2}]
+    set track_c8 96.1
+    set track_vb 97.5
+    set track_vcasn 98.9
+    set track_pgp 100.3
+    set row_y 104.9
+    set top 110.5
+    set gate_y1 [expr {$row_y + 2.04}]
+    set gate_y2 [expr {$row_y + 2.30}]
+
+    # Q1:Q8 array
+    set columns [ptat::npn_block $ptat::array_map $x0 $y0 \
+        [expr {$track_vb + 0.8}] [expr {$track_c8 + 0.8}] $spine_x2]
+    foreach x $columns {
+        ptat::via2 [expr {$x - 2.0}] $track_vb [expr {$x - 1.5}] [expr {$track_vb + 0.8}]
+        ptat::via2 [expr {$x + 1.5}] $track_c8 [expr {$x + 2.0}] [expr {$track_c8 + 0.8}]
+    }
+
+    # E8 spine on the right of the array
+    ptat::rect metal2 $spine_x1 3.0 $spine_x2 [expr {$y_last + 0.6}]
+    for {set row 0} {$row < 15} {incr row} {
+        set y [expr {$y0 + $row * $ptat::pitch_y}]
+        ptat::via2 $spine_x1 [expr {$y - 0.5}] $spine_x2 [expr {$y + 0.5}]
+    }
+
+    # VSS: bottom rail and the top corner pad under the VSS pin
+    set ring_left [expr {$x0 - 3.08}]
+    set ring_right_x1 [expr {$x_last + 2.72}]
+    set ring_right_x2 [expr {$x_last + 3.08}]
+    ptat::rect metal1 $ring_left 0 98.33 [expr {$y0 - 2.70}]
+    ptat::rect metal1 $ring_right_x1 93.0 91.6 [expr {$y_last + 3.51}]
+
+    # R_PTAT: dummy, A (E8 at the bottom), B (VSS at the bottom), dummy
+    set resistor_x 89.8
+    set resistor_y 3.5
+    set segment 55.365
+    for {set strip 0} {$strip < 4} {incr strip} {
+        ptat::place rppd_w1_l55p365 [expr {$resistor_x + 2.0 * $strip}] $resistor_y
+    }
+    set head_bottom [list [expr {$resistor_y - 0.43}] [expr {$resistor_y - 0.13}]]
+    set head_top [list [expr {$resistor_y + $segment + 0.13}] [expr {$resistor_y + $segment + 0.43}]]
+    set left_x [expr {$resistor_x + 0.02}]
+    foreach head [list $head_bottom $head_top] {
+        lassign $head y1 y2
+        ptat::rect metal1 $ring_right_x1 $y1 [expr {$left_x + 0.96}] $y2
+        ptat::rect metal1 [expr {$left_x + 6.0}] $y1 98.33 $y2
+    }
+    lassign $head_top y1 y2
+    ptat::rect metal1 [expr {$left_x + 2.0}] $y1 [expr {$left_x + 4.96}] $y2
+    lassign $head_bottom y1 y2
+    ptat::rect metal1 [expr {$left_x + 4.0}] $y1 [expr {$left_x + 6.96}] $y2
+    ptat::rect via1 [expr {$left_x + 2.2}] $y1 [expr {$left_x + 2.76}] $y2
+    ptat::rect metal2 $spine_x1 [expr {$y1 - 0.05}] [expr {$left_x + 2.96}] [expr {$y2 + 0.05}]
+
+    # substrate tie beside the resistor, up to the QB ring
+    ptat::tie 97.9 1.0 98.4 59.6
+    ptat::rect metal1 97.97 59.0 98.33 61.7
+
+    # QB1..QB4
+    set qb_x 93.05
+    set qb_y 64.4
+    set bar_y1 75.0
+    set bar_y2 75.6
+    set qb_columns [ptat::npn_block $ptat::qb_map $qb_x $qb_y $bar_y2 $bar_y2 $qb_x]
+    ptat::rect metal1 $ring_right_x1 66.0 [expr {$qb_x - 2.72}] 66.4
+
+    # NB bar
+    ptat::rect metal3 [expr {$qb_x - 2.0}] $bar_y1 103.1 $bar_y2
+    foreach x $qb_columns {
+        ptat::via2 [expr {$x - 2.0}] $bar_y1 [expr {$x - 1.5}] $bar_y2
+    }
+
+    # MNC8 and MNB
+    set n_y 82.0
+    set mnc8_x 95.0
+    set mnb_x 100.0
+    ptat::place $nmos_cascode $mnc8_x $n_y
+    ptat::place $nmos_cascode $mnb_x $n_y
+    ptat::rect metal1 $ring_right_x1 80.0 [expr {$mnc8_x - 1.62}] 80.4
+    ptat::rect metal1 [expr {$mnc8_x + 1.62}] 80.0 [expr {$mnb_x - 1.62}] 80.4
+    # MNC8 drain to PG_P, source to C8
+    ptat::via2 [expr {$mnc8_x - 1.29}] 83.8 [expr {$mnc8_x - 1.09}] 84.2
+    ptat::rect metal3 92.0 83.8 [expr {$mnc8_x - 1.09}] 84.2
+    ptat::via2 92.0 83.8 92.4 84.2
+    ptat::rect metal2 92.0 83.8 92.4 [expr {$track_pgp + 0.8}]
+    ptat::via2 [expr {$mnc8_x + 1.09}] 83.8 [expr {$mnc8_x + 1.29}] 84.2
+    ptat::rect metal3 [expr {$mnc8_x + 1.09}] 83.8 97.7 84.2
+    ptat::via2 97.3 83.8 97.7 84.2
+    ptat::rect metal2 97.3 83.8 97.7 [expr {$track_c8 + 0.8}]
+    # gates to VCASN
+    foreach x [list $mnc8_x $mnb_x] {
+        ptat::gate_tap $x 0.5 [expr {$n_y + 6.04}] [expr {$n_y + 6.30}]
+        ptat::rect metal2 [expr {$x - 0.15}] [expr {$n_y + 6.04}] [expr {$x + 0.15}] [expr {$track_vcasn + 0.8}]
+    }
+    # MNB diode and source to NB
+    ptat::via2 [expr {$mnb_x - 1.29}] [expr {$n_y + 4.8}] [expr {$mnb_x - 1.09}] [expr {$n_y + 5.2}]
+    ptat::via2 [expr {$mnb_x - 0.3}] [expr {$n_y + 6.04}] [expr {$mnb_x + 0.3}] [expr {$n_y + 6.30}]
+    ptat::rect metal3 [expr {$mnb_x - 1.29}] [expr {$n_y + 4.8}] [expr {$mnb_x + 0.5}] [expr {$n_y + 6.30}]
+    ptat::rect metal2 [expr {$mnb_x + 1.09}] $bar_y1 [expr {$mnb_x + 1.29}] [expr {$n_y - 5.9}]
+    ptat::via2 [expr {$mnb_x + 1.09}] $bar_y1 [expr {$mnb_x + 1.29}] $bar_y2
+
+    # PMOS row: MPC2 MPC1 MP1 MP2 MP3, wells abutted
+    set mpc2_x 2.47
+    set mpc1_x 7.41
+    set mp1_x 19.35
+    set mp2_x 38.29
+    set mp3_x 57.23
+    foreach {cell x} [list $pmos_short $mpc2_x $pmos_short $mpc1_x \
+                          $pmos_long $mp1_x $pmos_long $mp2_x $pmos_long $mp3_x] {
+        ptat::place $cell $x $row_y
+    }
+    # VDD rail above the guard rings, held off them by the wide-line space and joined by narrow necks
+    ptat::rect metal1 [expr {$mpc2_x - 1.78}] [expr {$row_y + 2.89}] [expr {$mp3_x + 8.78}] [expr {$row_y + 4.0}]
+    foreach x [list $mpc2_x $mpc1_x $mp1_x $mp2_x $mp3_x] {
+        ptat::rect metal1 [expr {$x - 0.14}] [expr {$row_y + 2.6}] [expr {$x + 0.14}] [expr {$row_y + 2.95}]
+    }
+    foreach x [list $mp1_x $mp2_x $mp3_x] {
+        ptat::rect metal1 [expr {$x + 8.19}] [expr {$row_y - 0.5}] [expr {$x + 8.7}] [expr {$row_y + 0.5}]
+    }
+    # N1 and N2
+    ptat::rect metal2 [expr {$mpc1_x + 1.09}] [expr {$row_y - 0.4}] [expr {$mp1_x - 8.09}] [expr {$row_y + 0.2}]
+    ptat::via2 [expr {$mpc2_x + 1.09}] [expr {$row_y - 1.4}] [expr {$mpc2_x + 1.29}] [expr {$row_y - 0.8}]
+    ptat::via2 [expr {$mp2_x - 8.29}] [expr {$row_y - 1.4}] [expr {$mp2_x - 8.09}] [expr {$row_y - 0.8}]
+    ptat::rect metal3 [expr {$mpc2_x + 1.09}] [expr {$row_y - 1.4}] [expr {$mp2_x - 8.09}] [expr {$row_y - 0.8}]
+    # gates: PG_P on the mirror, VPC on the cascodes
+    foreach x [list $mp1_x $mp2_x $mp3_x] {
+        ptat::gate_tap $x 7.0 $gate_y1 $gate_y2
+        ptat::via2 [expr {$x - 6.8}] $gate_y1 [expr {$x + 6.8}] $gate_y2
+    }
+    ptat::rect metal3 [expr {$mp1_x - 7.0}] $gate_y1 73.5 $gate_y2
+    foreach x [list $mpc2_x $mpc1_x] {
+        ptat::gate_tap $x 0.5 $gate_y1 $gate_y2
+        ptat::via2 [expr {$x - 0.3}] $gate_y1 [expr {$x + 0.3}] $gate_y2
+    }
+    ptat::rect metal3 [expr {$mpc2_x - 0.5}] $gate_y1 [expr {$mpc1_x + 0.5}] $gate_y2
+    ptat::via2 72.9 $gate_y1 73.5 $gate_y2
+    # drains down to the channel
+    set below [expr {$row_y - 1.8}]
+    ptat::rect metal2 [expr {$mpc2_x - 1.29}] $track_vb [expr {$mpc2_x - 1.09}] $below
+    ptat::rect metal2 [expr {$mpc2_x - 1.29}] $track_vb [expr {$x0 - 1.5}] [expr {$row_y - 3.4}]
+    ptat::via2 [expr {$mpc2_x - 1.29}] $track_vb [expr {$x0 - 1.5}] [expr {$track_vb + 0.8}]
+    ptat::rect metal2 [expr {$mpc1_x - 1.29}] $track_pgp [expr {$mpc1_x - 1.09}] $below
+    ptat::via2 [expr {$mpc1_x - 1.29}] $track_pgp [expr {$mpc1_x - 1.09}] [expr {$track_pgp + 0.8}]
+    ptat::rect metal2 [expr {$mp3_x - 8.29}] $track_vcasn [expr {$mp3_x - 8.09}] $below
+    ptat::via2 [expr {$mp3_x - 8.29}] $track_vcasn [expr {$mp3_x - 8.09}] [expr {$track_vcasn + 0.8}]
+
+    # channel tracks
+    ptat::rect metal3 [expr {$x0 + 1.5}] $track_c8 97.7 [expr {$track_c8 + 0.8}]
+    ptat::rect metal3 [expr {$mpc2_x - 1.29}] $track_vb 79.3 [expr {$track_vb + 0.8}]
+    ptat::rect metal3 [expr {$mp3_x - 8.29}] $track_vcasn [expr {$mnb_x + 0.15}] [expr {$track_vcasn + 0.8}]
+    ptat::rect metal3 [expr {$mpc1_x - 1.29}] $track_pgp 92.4 [expr {$track_pgp + 0.8}]
+    foreach {x track} [list [expr {$mnc8_x}] $track_vcasn [expr {$mnb_x}] $track_vcasn \
+                           92.2 $track_pgp 97.5 $track_c8] {
+        ptat::via2 [expr {$x - 0.15}] $track [expr {$x + 0.15}] [expr {$track + 0.8}]
+    }
+
+    # pins
+    ptat::pin VPC $mpc1_x 0.6 [expr {$row_y + 2.1}] $top
+    ptat::pin VDD $mp2_x 2.0 [expr {$row_y + 2.89}] $top
+    ptat::rect via1 [expr {$mp2_x - 0.9}] [expr {$row_y + 2.95}] [expr {$mp2_x + 0.9}] [expr {$row_y + 3.95}]
+    ptat::pin PG_P 73.2 0.6 $track_pgp $top
+    ptat::pin VCASN 76.1 0.6 $track_vcasn $top
+    ptat::pin VB 79.0 0.6 $track_vb $top
+    ptat::pin C8 81.9 0.6 $track_c8 $top
+    foreach {x track} [list 73.2 $track_pgp 76.1 $track_vcasn 79.0 $track_vb 81.9 $track_c8] {
+        ptat::via2 [expr {$x - 0.3}] $track [expr {$x + 0.3}] [expr {$track + 0.8}]
+    }
+    ptat::pin VSS 90.4 2.0 93.0 $top
+    ptat::rect via1 89.5 93.1 91.3 [expr {$y_last + 3.41}]
+    ptat::pin NB 102.8 0.6 $bar_y1 $top
+    ptat::via2 102.5 $bar_y1 103.1 $bar_y2
+
+    select top cell
+    set bounds [box values]
+    if {[lindex $bounds 0] != 0 || [lindex $bounds 1] != 0} {
+        error "tsense_ptat: lower-left corner at [lrange $bounds 0 1], not at the origin"
+    }
+    puts "tsense_ptat: bounding box $bounds"
+    cellname filepath tsense_ptat [file normalize build/layout]
+    save
+}
+
+draw_tsense_ptat
+if {![info exists ::tsense_core_build]} {
+    gds write [file normalize build/layout/tsense_ptat.gds]
+    quit -noprompt
+}
