@@ -5,14 +5,17 @@ import meas
 
 CODES = (0, 8, 15)
 TEMPERATURES = (-40, 55, 150)
+WINDOW_AIM = 0.2
 
 
 def main():
     run = meas.run_from_environment()
-    margins, gains = [], []
+    margins, gains, low_edges, high_edges = [], [], [], []
     for code in CODES:
         for temp in TEMPERATURES:
-            meas.live_in(meas.read_wrdata(run.folder / f"loop_op_{code}_{temp}.dat"), temp, prefix="")
+            window = meas.live_in(meas.read_wrdata(run.folder / f"loop_op_{code}_{temp}.dat"), temp, prefix="")
+            low_edges.append(window.margin_low)
+            high_edges.append(window.margin_high)
             forward = meas.read_wrdata(run.folder / f"loop_v_{code}_{temp}.dat")
             injected = meas.read_wrdata(run.folder / f"loop_i_{code}_{temp}.dat")
             gain = meas.tian_loop_gain(forward["v(gx)"], forward["i(vprobe)"], injected["v(gx)"], injected["i(vprobe)"])
@@ -22,6 +25,9 @@ def main():
     meas.figures([
         ("pm_deg", min(margins)),
         ("loop_gain_min_db", min(gains)),
+        ("ota_margin_low_v", min(low_edges)),
+        ("ota_margin_high_v", min(high_edges)),
+        ("ota_margin_aim_v", WINDOW_AIM),
     ])
 
 

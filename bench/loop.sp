@@ -34,7 +34,7 @@ VIP ipb 0 1
 IWH 0 wh 20n
 XWH 0 vbe wh vdd sg13_hv_pmos w=8u l=40u ng=1 m=1
 IWL vdd wl 20n
-XWL wl wl 0 0 sg13_hv_nmos w=10u l=24u ng=1 m=1
+XWL wl wl 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 
 .nodeset v(pg_p)=1.9 v(pg_c)=1.85 v(vb)=0.6 v(vcasn)=1.5 v(vpc)=1.1 v(vnc)=1.2 v(gate)=0.6 v(gx)=0.6
 + v(otaout)=0.6 v(vbe)=0.63 v(tap)=0.63 v(det)=0 v(nref_p)=0.9 v(nref_c)=0.9 v(c8)=0.65

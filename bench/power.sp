@@ -35,7 +35,7 @@ VIP ipb 0 1
 IWH 0 wh 20n
 XWH 0 xdut.vbe wh vinst sg13_hv_pmos w=8u l=40u ng=1 m=1
 IWL vinst wl 20n
-XWL wl wl 0 0 sg13_hv_nmos w=10u l=24u ng=1 m=1
+XWL wl wl 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 
 .control
 set wr_singlescale

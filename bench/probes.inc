@@ -16,7 +16,7 @@ VIP ipb 0 1
 IWH 0 wh 20n
 XWH 0 xdut.vbe wh vdd sg13_hv_pmos w=8u l=40u ng=1 m=1
 IWL vdd wl 20n
-XWL wl wl 0 0 sg13_hv_nmos w=10u l=24u ng=1 m=1
+XWL wl wl 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 
 .nodeset v(xdut.pg_p)=1.9 v(xdut.pg_c)=1.85 v(xdut.vb)=0.6 v(xdut.vcasn)=1.5 v(xdut.vpc)=1.1
 + v(xdut.vnc)=1.2 v(xdut.gate)=0.6 v(xdut.otaout)=0.6 v(xdut.vbe)=0.63 v(xdut.tap)=0.63

@@ -18,6 +18,10 @@ Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
 + v(xdut.otaout) v(xdut.mir) v(xdut.det) v(wh) v(wl) v(xdut.nb) v(xdut.xstartup.cs)
 + v(xdut.xcore.xctat.xvbe2i.rtop) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids] @n.xdut.xcore.xptat.xmp1.nsg13_hv_pmos[ids]
 
+* The npn13G2 of the cascode bias stalls the step at zero current on some edges; 1 TOhm from
+* every node to ground (pA) lets the run through.
+.options rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

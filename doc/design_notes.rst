@@ -133,3 +133,73 @@ the second CI run. The instruments now have their own source (VINST), and the te
 scripts cover the averages. Two other post-script faults came out of the same tests and are mended:
 some posts printed part of their figures before finding the circuit dead, and a VALID glitch inside
 a wake-up window went unnoticed.
+
+A fast supply ramp turned the pass PMOS fully on
+------------------------------------------------
+
+With the compensation capacitor from the pass gate to VSS, a supply ramp with EN already high held
+the gate low while PG_C rose with VDD, so the pass PMOS turned fully on and RTOP, the collector of
+the leakage-matching npn (QL), overshot 1.5 V. The same capacitor let supply ripple through the
+CTAT loop, because the gate stayed put while the pass source followed VDD. The capacitor now goes
+from the gate to VDD. The gate then follows a supply step as PG_C does, so the pass stays off on a
+ramp and its VSG does not see ripple. To VSS and to VDD are the same AC ground, so the loop is
+unchanged. The largest VCE of any npn13G2 during 1 µs and 1 ms ramps and a 3.6 to 1.2 to 3.6 V dip
+is now 1.17 V at ss_cold (QS, the start-up's sensing npn, on the first ramp), and RTOP peaks at
+0.77 V (bench vce). VDD to I_diff peaks at 1.71 µA/V near 126 kHz at tt
+(bench psrr). Both are own rows.
+
+Returning the capacitor to PG_C cost the loop its margin
+--------------------------------------------------------
+
+We first returned the capacitor to PG_C, the pass source. The phase margin fell to 23° at
+ff_passives_wcs (bench loop, code 1000, -40 °C, unity gain at 295 kHz). A capacitor across gate and
+source removes the source degeneration that the master diode gives the pass PMOS at the loop's
+unity-gain frequency, so the pass transconductance and the unity-gain frequency doubled and came
+close to the RTOP pole. The capacitor to VDD keeps the degeneration and the margin.
+
+The OTA reached its window edges at the passives-against-transistors crossings
+------------------------------------------------------------------------------
+
+At ss, 3.0 V with res/cap bcs the OTA output sat 3 mV above its floor at -40 °C and code 0000, and
+the loop gain fell to 35.6 dB. At ff, 3.6 V with res/cap wcs it sat 76 mV below its ceiling at
+150 °C and code 1111, with 33.2 dB (bench loop, signoff/tsense_crossings.toml, schematic before the
+change). Both are below the 40 dB the loop bench needs. The OTA output is VDD less the VSG of the
+master and the pass PMOS. It rises by about 0.3 V from -40 to 150 °C, while the ceiling (VBE plus
+the input threshold) falls by about 0.35 V, so the hot and high-supply end is tight however the pass
+is sized. Only about 0.15 V of the window is left over once supply, temperature, process and
+resistor spread are taken out, so the plan's 0.2 V margin each side cannot be met at these two
+crossings. The room was found at the floor. The NMOS load is now 40/24 µm (four fingers) and the tail is
+I_P/2 (2/16 µm), so the load runs near weak inversion and the floor drops by about 60 mV. The pass
+PMOS is 8.5/8 µm, which moves the output down so that the two edges share what is left. At the two
+crossings the margins are then 0.062 V (floor) and 0.135 V (ceiling), with 42.8 and 41.9 dB of
+loop gain and at least 62.9° of margin (bench loop).
+
+The half tail slows the OTA's slew of the pass gate from its parked level at VDD, so the wake-up at
+ss_cold grew from 11.1 to 19.3 µs (bench wakeup), close to the 20 µs limit. A 4/40 µm input pair
+with the full I_P tail and an 80/24 µm load keeps the same transconductance and slews twice as
+fast, but the load's output resistance halves with its current: the loop gain fell to 36.7 dB at
+ss_passives_bcs and the tap sat up to 4.2 mV from VBE, so it was not kept. A faster wake-up needs
+the pass gate parked nearer its working level (about 1.5 V below VDD) by the power-down cell.
+
+Devices inside the PCell ranges
+-------------------------------
+
+The rppd PCell stops at l = 1 mm, so the 1047 µm bottom segment of R_CTAT is now eleven equal
+segments in series. Each segment adds two heads, which moved the null at tt from 51.0 to 50.7 °C
+with 95.18 µm segments. Segments of 95.55 µm put it at 50.0 °C (bench tempco at tt).
+
+The kit's hv MOS PCell lists l and w up to 10 µm a finger. We tried the long devices of the OTA as
+series stacks of one gate (the input pair as four 8/10 µm devices, the load as two), and the phase
+margin fell to 23 to 34° at both crossings (bench loop). The stacks show the channel's distributed
+delay, which the single long device's model leaves out. The single long devices are kept and the
+point is open for the layout.
+
+A supply dip stalled the transient at the cascode-bias npn
+----------------------------------------------------------
+
+After these changes the wake-up at ss_cold stopped with "timestep too small" at QB1, the npn13G2 of
+the cascode bias, while its current passed through zero at the enable edge. The wakeup and vce decks
+now set rshunt = 1e12, a 1 TΩ resistor from every node to ground, which adds picoamperes and lets
+the wake-up through. The supply dip of bench vce still stopped at QB1 or Q1_1 on the way back from
+1.2 V when its edges took 1 µs (ss_cold and tt). With 10 µs edges every corner completes, so the dip
+is judged with 10 µs edges and the 1 µs case is covered by the fast ramp from 0 V.

@@ -24,6 +24,7 @@ from .live import (
     window_margins,
 )
 from .loop import phase_margin, tian_loop_gain
+from .ripple import magnitude_at, peak_magnitude, tone_amplitude
 from .report import figure, figures, format_value, worst, worst_abs
 from .sensor import Liveness, Run, check_live, crossings, live_in, ota_window, run_from_environment, run_post
 from .settle import settling_time
@@ -51,7 +52,9 @@ __all__ = [
     "is_startup_released",
     "is_tap_live",
     "line_fit",
+    "magnitude_at",
     "linearity",
+    "peak_magnitude",
     "phase_margin",
     "ptat_live",
     "read_table",
@@ -61,6 +64,7 @@ __all__ = [
     "tap_live",
     "thermal_voltage",
     "tian_loop_gain",
+    "tone_amplitude",
     "window_margins",
     "worst",
     "worst_abs",

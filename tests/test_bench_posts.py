@@ -278,9 +278,11 @@ def loop_poles(order):
 def loop_record(order=1, sign=(1,) * 9):
     record = {}
     runs = [(code, temp) for code in LOOP_CODES for temp in LOOP_TEMPS]
-    for (code, temp), (pole1, pole2), polarity in zip(runs, loop_poles(order), sign):
+    outputs = ordered(np.linspace(0.4, 1.2, 9), order)
+    for (code, temp), (pole1, pole2), polarity, output in zip(runs, loop_poles(order), sign, outputs):
         forward, injected = tian_runs(polarity * two_pole(pole1, pole2))
-        record[f"loop_op_{code}_{temp}.dat"] = (LOOP_OP, {"vdd": 3.3, **live(temp, 1, prefix="")})
+        operating = {"vdd": 3.3, **live(temp, 1, prefix="")} | {"v(otaout)": np.array([output])}
+        record[f"loop_op_{code}_{temp}.dat"] = (LOOP_OP, operating)
         record[f"loop_v_{code}_{temp}.dat"] = (LOOP_AC, forward)
         record[f"loop_i_{code}_{temp}.dat"] = (LOOP_AC, injected)
     return record
@@ -292,7 +294,10 @@ def test_loop_known_answer(tmp_path, order):
     margins = [180 - math.degrees(math.atan(UNITY_HZ / pole1) + math.atan(UNITY_HZ / pole2)) for pole1, pole2 in poles]
     gains = [20 * math.log10(abs(two_pole(pole1, pole2)[0])) for pole1, pole2 in poles]
     figures = measure("loop", tmp_path, loop_record(order), TT)
-    assert figures.keys() == {"pm_deg", "loop_gain_min_db"}
+    assert figures.keys() == {"pm_deg", "loop_gain_min_db", "ota_margin_low_v", "ota_margin_high_v", "ota_margin_aim_v"}
+    # window edges of live(): 0.6 - 0.5 below, 1.8 above
+    assert figures["ota_margin_low_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["ota_margin_high_v"] == pytest.approx(0.6, abs=1e-6)
     assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.05)
     assert figures["loop_gain_min_db"] == pytest.approx(min(gains), abs=1e-3)
 
@@ -493,3 +498,104 @@ def test_bad_input(tmp_path, how, bench, make, corner, name, column):
 def test_sweep_too_short(tmp_path, bench, make, short):
     save(tmp_path, make(**short))
     assert_error(bench, tmp_path, TT)
+
+
+# vce.py
+
+VCE_CASES = ("fast", "slow", "dip")
+VCE_DEVICES = ["q8_{}", "v(xdut_{}.vb)", "v(xdut_{}.nb)", "v(xdut_{}.vbe)", "v(xdut_{}.xcore.xctat.xvbe2i.rtop)",
+               "v(xdut_{}.xstartup.cs)"]
+VCE = ["time"] + [name.format(case) for case in VCE_CASES
+                  for name in ("q8_{}", "v(xdut_{}.xcore.xptat.e8)", "v(xdut_{}.vb)", "v(xdut_{}.nb)",
+                               "v(xdut_{}.vbe)", "v(xdut_{}.tap)", "v(xdut_{}.xcore.xctat.xvbe2i.rtop)",
+                               "v(xdut_{}.xstartup.cs)")]
+
+
+def vce_record(order=1, temp=-40.0, end=1.05e-3):
+    """Every collector settles at 0.6 V; one device of each case overshoots to its own peak."""
+    time = np.arange(0, end + 1e-9, 0.5e-6)
+    bump = np.exp(-(((time - 100e-6) / 5e-6) ** 2))
+    peaks = ordered([1.1, 0.9, 1.3], order)
+    values = {"time": time}
+    for index, case in enumerate(VCE_CASES):
+        for name in VCE_DEVICES:
+            values[name.format(case)] = np.full(time.size, 0.6)
+        values[VCE_DEVICES[(2, 4, 5)[index]].format(case)] = 0.6 + (peaks[index] - 0.6) * bump
+        values[f"v(xdut_{case}.xcore.xptat.e8)"] = np.full(time.size, float(v_ptat(temp)))
+        values[f"v(xdut_{case}.tap)"] = np.full(time.size, VBE_VOLTS + 1e-3)
+        values[f"v(xdut_{case}.vbe)"] = np.full(time.size, VBE_VOLTS)
+    return {"vce.dat": (VCE, values)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_known_answer(tmp_path, order):
+    figures = measure("vce", tmp_path, vce_record(order), COLD)
+    peaks = ordered([1.1, 0.9, 1.3], order)
+    assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-3)
+    for case, peak in zip(VCE_CASES, peaks):
+        assert figures[f"vce_{case}_v"] == pytest.approx(peak, abs=1e-3)
+    assert figures["vce_fast_q8_v"] == pytest.approx(0.6)
+
+
+def test_vce_dead_at_the_end(tmp_path):
+    record = vce_record()
+    record["vce.dat"][1]["v(xdut_dip.tap)"][-1] = VBE_VOLTS - 0.1
+    assert_dead("vce", tmp_path, record, COLD)
+
+
+# psrr.py
+
+PSRR_FREQUENCY = np.logspace(3, 7, 81)
+
+
+def psrr_record(gain_at_ripple=1.5e-6, peak=1.8e-6, order=1):
+    """A flat 1.5 uA/V response with a bump of the given height near 200 kHz or 2 MHz."""
+    centre = 10 ** 5.3 if order > 0 else 10 ** 6.3
+    bump = (peak - 1.5e-6) * np.exp(-((np.log10(PSRR_FREQUENCY / centre) / 0.1) ** 2))
+    time = np.linspace(0, 150e-6, 7501)
+    vdd = 3.3 + 0.05 * np.sin(2 * np.pi * 1e5 * time)
+    idiff = 2e-7 + 0.05 * gain_at_ripple * np.sin(2 * np.pi * 1e5 * time + 0.3)
+    operating = {"v-sweep": np.array([3.3]), "idiff": np.array([2e-7]), **live(27.0, 1)}
+    return {"psrr_op.dat": (["v-sweep", "idiff", *LIVE_SWEPT], operating),
+            "psrr_ac.dat": (["frequency", "hdiff"], {"frequency": PSRR_FREQUENCY,
+                                                     "hdiff": (1.5e-6 + bump) * np.exp(-1j * PSRR_FREQUENCY / 1e7)}),
+            "psrr_tran.dat": (["time", "idiff", "v(vdd)", *LIVE_SWEPT],
+                              {"time": time, "idiff": idiff, "v(vdd)": vdd, **live(27.0, time.size)})}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_psrr_known_answer(tmp_path, order):
+    figures = measure("psrr", tmp_path, psrr_record(order=order), TT)
+    assert figures["gain_max_ua_per_v"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["gain_max_hz"] == pytest.approx(10 ** 5.3 if order > 0 else 10 ** 6.3, rel=1e-5)
+    assert figures["ac_at_ripple_ua_per_v"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["tran_at_ripple_ua_per_v"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["agreement_ua_per_v"] < 2e-3
+
+
+def test_psrr_disagreement_shows(tmp_path):
+    figures = measure("psrr", tmp_path, psrr_record(gain_at_ripple=3e-6), TT)
+    assert figures["agreement_ua_per_v"] == pytest.approx(1.5, rel=1e-2)
+
+
+def test_psrr_dead(tmp_path):
+    record = psrr_record()
+    break_tap(record["psrr_tran.dat"][1], -1)
+    assert_dead("psrr", tmp_path, record, TT)
+
+
+@pytest.mark.parametrize("how", ["missing", "text", "column"])
+@pytest.mark.parametrize("bench, make, corner, name, column", [
+    ("vce", vce_record, COLD, "vce.dat", "v(xdut_slow.nb)"),
+    ("psrr", psrr_record, TT, "psrr_ac.dat", "hdiff"),
+    ("psrr", psrr_record, TT, "psrr_tran.dat", "v(vdd)"),
+])
+def test_bad_input_new_benches(tmp_path, how, bench, make, corner, name, column):
+    save(tmp_path, make())
+    spoil_file(tmp_path / name, how, column)
+    assert_error(bench, tmp_path, corner)
+
+
+def test_vce_run_too_short(tmp_path):
+    save(tmp_path, vce_record(end=0.5e-3))
+    assert_error("vce", tmp_path, COLD)

@@ -107,11 +107,11 @@ def ptat():
 
 def ota():
     cell = Cell("tsense_ota", ["VDD", "VSS", "PG_P", "INP", "INN", "OUT", "MIR"])
-    cell.pmos("MT", "TAIL", "PG_P", "VDD", "VDD", PU, "tail = I_P")
+    cell.pmos("MT", "TAIL", "PG_P", "VDD", "VDD", (2, 16), "tail = I_P / 2: low gm, low output floor")
     cell.pmos("M1", "MIR", "INP", "TAIL", "VDD", (8, 40), "well at VDD lifts the output ceiling; long for offset and low gm")
     cell.pmos("M2", "OUT", "INN", "TAIL", "VDD", (8, 40), "matched to M1")
-    cell.nmos("M3", "MIR", "MIR", "VSS", "VSS", (10, 24), "moderate inversion: low gm for offset, floor ~0.3 V")
-    cell.nmos("M4", "OUT", "MIR", "VSS", "VSS", (10, 24), "matched to M3")
+    cell.nmos("M3", "MIR", "MIR", "VSS", "VSS", (40, 24), "near weak inversion: output floor about 0.15 V", ng=4)
+    cell.nmos("M4", "OUT", "MIR", "VSS", "VSS", (40, 24), "matched to M3", ng=4)
     return cell
 
 
@@ -124,14 +124,20 @@ def vbe2i():
         cell.npn(f"QD{index + 1}", "VBE", "VBE", "VSS", "CTAT diode, 8 units: 0.3 C sigma")
     cell.pmos("MM", "NM", "PG_C", "VDD", "VDD", PU, "master of I_C, matches MP1")
     cell.pmos("MMC", "PG_C", "VPC", "NM", "VDD", PC, "wide-swing cascode")
-    cell.pmos("MPS", "RTOP", "GATE", "PG_C", "PG_C", (12, 8), "pass: VSG rises with T, centres the OTA window")
-    cell.cmim("CC", "GATE", "VSS", 52, "dominant pole of the CTAT loop, 4 pF; parked at VDD so the pass wakes off")
+    cell.pmos("MPS", "RTOP", "GATE", "PG_C", "PG_C", (8.5, 8), "pass: width centres the OTA window at the crossings")
+    # to VDD, not VSS: the pass gate then follows a supply step as PG_C does, so the pass stays off
+    # on a fast ramp and supply ripple leaves its VSG alone
+    cell.cmim("CC", "GATE", "VDD", 52, "dominant pole of the CTAT loop, 4 pF")
     for index in range(50):
         cell.npn(f"QL{index + 1}", "RTOP", "VSS", "VSS", "collector leakage matches the PTAT arrays at 150 C", nx=10)
     cell.rppd("RTOPSEG", "RTOP", "TAP15", 5, "keeps the top tap off the pass drain")
     for index in range(15, 0, -1):
         cell.rppd(f"RS{index}", f"TAP{index}", f"TAP{index - 1}", 7.7, "trim step 0.7 % of R_CTAT")
-    cell.rppd("RBOT", "TAP0", "VSS", 1047, "R_CTAT below tap 0")
+    segments, length = 11, 95.55
+    for index in range(segments):
+        top = "TAP0" if index == 0 else f"RB{index}"
+        bottom = "VSS" if index == segments - 1 else f"RB{index + 1}"
+        cell.rppd(f"RBOT{index + 1}", top, bottom, length, "R_CTAT below tap 0 in equal segments: the PCell stops at 1 mm")
     for bit in range(4):
         cell.pmos(f"MI{bit}P", f"T{bit}B", f"TRIM{bit}", "VDD", "VDD", LOGIC_P, "complement for the tree")
         cell.nmos(f"MI{bit}N", f"T{bit}B", f"TRIM{bit}", "VSS", "VSS", LOGIC_N, "complement for the tree")

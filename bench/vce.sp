@@ -1,0 +1,62 @@
+tsense npn13G2 VCE with EN high: 1 us and 1 ms supply ramps, and a dip from 3.6 V to 1.2 V and back
+.include ../spice/tsense.spice
+
+* fast: 1 us ramp, enable tied to the supply
+Vfast vdd_fast 0 PWL(0 0 1u {vdd})
+RENfast vdd_fast en_fast 1k
+RT3fast vdd_fast t3_fast 1k
+Xdut_fast vdd_fast 0 en_fast t3_fast 0 0 0 outp_fast outn_fast valid_fast tsense
+RLPfast outp_fast vl 10k
+CLPfast outp_fast vl 10p
+RLNfast outn_fast vl 10k
+CLNfast outn_fast vl 10p
+CVfast valid_fast 0 0.5p
+
+* slow: 1 ms ramp, enable tied to the supply
+Vslow vdd_slow 0 PWL(0 0 1m {vdd})
+RENslow vdd_slow en_slow 1k
+RT3slow vdd_slow t3_slow 1k
+Xdut_slow vdd_slow 0 en_slow t3_slow 0 0 0 outp_slow outn_slow valid_slow tsense
+RLPslow outp_slow vl 10k
+CLPslow outp_slow vl 10p
+RLNslow outn_slow vl 10k
+CLNslow outn_slow vl 10p
+CVslow valid_slow 0 0.5p
+
+* dip: up to 3.6 V in 1 us, then down to 1.2 V and back with 10 us edges
+Vdip vdd_dip 0 PWL(0 0 1u 3.6 100u 3.6 110u 1.2 120u 1.2 130u 3.6)
+RENdip vdd_dip en_dip 1k
+RT3dip vdd_dip t3_dip 1k
+Xdut_dip vdd_dip 0 en_dip t3_dip 0 0 0 outp_dip outn_dip valid_dip tsense
+RLPdip outp_dip vl 10k
+CLPdip outp_dip vl 10p
+RLNdip outn_dip vl 10k
+CLNdip outn_dip vl 10p
+CVdip valid_dip 0 0.5p
+
+VLOAD vl 0 1.2
+
+* The npn13G2 of the cascode bias stalls the step at zero current on some edges; 1 TOhm from
+* every node to ground (pA) lets the run through.
+.options rshunt=1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut_fast.vb) v(xdut_fast.c8) v(xdut_fast.xcore.xptat.e8) v(xdut_fast.nb) v(xdut_fast.vbe) v(xdut_fast.tap)
++ v(xdut_fast.xcore.xctat.xvbe2i.rtop) v(xdut_fast.xstartup.cs)
++ v(xdut_slow.vb) v(xdut_slow.c8) v(xdut_slow.xcore.xptat.e8) v(xdut_slow.nb) v(xdut_slow.vbe) v(xdut_slow.tap)
++ v(xdut_slow.xcore.xctat.xvbe2i.rtop) v(xdut_slow.xstartup.cs)
++ v(xdut_dip.vb) v(xdut_dip.c8) v(xdut_dip.xcore.xptat.e8) v(xdut_dip.nb) v(xdut_dip.vbe) v(xdut_dip.tap)
++ v(xdut_dip.xcore.xctat.xvbe2i.rtop) v(xdut_dip.xstartup.cs)
+tran 0.2u 1.05m
+let q8_fast = v(xdut_fast.c8) - v(xdut_fast.xcore.xptat.e8)
+let q8_slow = v(xdut_slow.c8) - v(xdut_slow.xcore.xptat.e8)
+let q8_dip = v(xdut_dip.c8) - v(xdut_dip.xcore.xptat.e8)
+wrdata vce.dat q8_fast v(xdut_fast.xcore.xptat.e8) v(xdut_fast.vb) v(xdut_fast.nb) v(xdut_fast.vbe) v(xdut_fast.tap)
++ v(xdut_fast.xcore.xctat.xvbe2i.rtop) v(xdut_fast.xstartup.cs)
++ q8_slow v(xdut_slow.xcore.xptat.e8) v(xdut_slow.vb) v(xdut_slow.nb) v(xdut_slow.vbe) v(xdut_slow.tap)
++ v(xdut_slow.xcore.xctat.xvbe2i.rtop) v(xdut_slow.xstartup.cs)
++ q8_dip v(xdut_dip.xcore.xptat.e8) v(xdut_dip.vb) v(xdut_dip.nb) v(xdut_dip.vbe) v(xdut_dip.tap)
++ v(xdut_dip.xcore.xctat.xvbe2i.rtop) v(xdut_dip.xstartup.cs)
+.endc
