@@ -23,7 +23,7 @@ CLN outn vl 10p
 IWH 0 wh 20n
 XWH 0 vbe wh vdd sg13_hv_pmos w=8u l=40u ng=1 m=1
 IWL vdd wl 20n
-XWL wl wl 0 0 sg13_hv_nmos w=10u l=24u ng=1 m=1
+XWL wl wl 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 
 * Without the start-up cell the DC solution is steered to the live state; the post checks it.
 .nodeset v(pg_p)=1.9 v(pg_c)=1.85 v(vb)=0.6 v(vcasn)=1.5 v(vpc)=1.1 v(vnc)=1.2 v(gate)=0.6

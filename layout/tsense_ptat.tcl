@@ -34,17 +34,23 @@ proc ptat::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc ptat::place {cell x y} {
-    getcell $cell child 0 0 parent [format %.3f $x] [format %.3f $y]
+proc ptat::place {cell x y {orientation 0}} {
+    set x [format %.3f $x]
+    set y [format %.3f $y]
+    box values $x $y $x $y
+    getcell $cell $orientation child 0 0 parent $x $y
 }
 
-proc ptat::pin {name x width y_bottom y_top} {
+proc ptat::pin {name number x width y_bottom y_top} {
     set half [expr {$width / 2.0}]
     rect metal2 [expr {$x - $half}] $y_bottom [expr {$x + $half}] $y_top
     box values [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y_top - 0.5}]] \
         [format %.3f [expr {$x + $half}]] [format %.3f $y_top]
     label $name center metal2
-    port make
+    port make $number
+    if {$name in {VDD VSS}} {
+        port use [expr {$name eq "VDD" ? "power" : "ground"}]
+    }
 }
 
 # via2 with both metals, on a strip of M2 or M3 already drawn
@@ -145,6 +151,40 @@ proc ptat::mos {device w l} {
     return [magic::gencell_makecell sg13g2::$device w $w l $l nf 1 guard 1 viagate 0]
 }
 
+# PMOS finger drawn with the same parameters as the bridge's units, so that both cells place one
+# master. It is placed turned by 90 degrees: gate contact on the right, Metal2 gate strip along it.
+proc ptat::pmos_finger {w l vias} {
+    return [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf 1 topc 1 botc 0 {*}$vias]
+}
+
+# Metal of a turned finger about its origin: the contact rows span contact_x across and lie
+# l/2 + 0.04 to l/2 + 0.34 above and below the origin; the gate's Metal2 strip spans gate_x.
+proc ptat::contact_x {w} { return [list [expr {-$w / 2.0 - 0.025}] [expr {$w / 2.0 - 0.165}]] }
+proc ptat::gate_x {w} { return [list [expr {$w / 2.0 - 0.02}] [expr {$w / 2.0 + 0.27}]] }
+
+# n-tap ring on Metal1, with diffusion and contacts inset from its outer edge
+proc ptat::ntap_ring {x1 y1 x2 y2 width} {
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+    set inset [expr {($width - 0.6) / 2.0}]
+    set cut_inset [expr {$inset + 0.15}]
+    foreach side $sides {
+        lassign $side a b c d
+        rect metal1 $a $b $c $d
+    }
+    foreach side $sides {
+        lassign $side a b c d
+        rect hvnsubdiff [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+    }
+    foreach side $sides {
+        lassign $side a b c d
+        rect hvnsc [expr {$a + $cut_inset}] [expr {$b + $cut_inset}] [expr {$c - $cut_inset}] [expr {$d - $cut_inset}]
+    }
+}
+
 proc ptat::gate_tap {x half y1 y2} {
     rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
@@ -166,8 +206,9 @@ proc draw_tsense_ptat {} {
     }
 
     # devices
-    set pmos_long [ptat::mos sg13_hv_pmos 4 16]
-    set pmos_short [ptat::mos sg13_hv_pmos 4 2]
+    set pmos_unit [ptat::pmos_finger 4 16 {viasrc 0 viadrn 0 viagate 100}]
+    set pmos_drain [ptat::pmos_finger 4 16 {viasrc 100 viadrn 0 viagate 100}]
+    set pmos_cascode [ptat::pmos_finger 4 2 {viasrc 100 viadrn 0 viagate 100}]
     set nmos_cascode [ptat::mos sg13_hv_nmos 12 2]
 
     file delete -force build/layout/tsense_ptat.mag
@@ -185,10 +226,7 @@ proc draw_tsense_ptat {} {
     set track_vb 97.5
     set track_vcasn 98.9
     set track_pgp 100.3
-    set row_y 104.9
-    set top 110.5
-    set gate_y1 [expr {$row_y + 2.04}]
-    set gate_y2 [expr {$row_y + 2.30}]
+    set top 124.3
 
     # Q1:Q8 array
     set columns [ptat::npn_block $ptat::array_map $x0 $y0 \
@@ -281,75 +319,96 @@ proc draw_tsense_ptat {} {
     ptat::rect metal2 [expr {$mnb_x + 1.09}] $bar_y1 [expr {$mnb_x + 1.29}] [expr {$n_y - 5.9}]
     ptat::via2 [expr {$mnb_x + 1.09}] $bar_y1 [expr {$mnb_x + 1.29}] $bar_y2
 
-    # PMOS row: MPC2 MPC1 MP1 MP2 MP3, wells abutted
-    set mpc2_x 2.47
-    set mpc1_x 7.41
-    set mp1_x 19.35
-    set mp2_x 38.29
-    set mp3_x 57.23
-    foreach {cell x} [list $pmos_short $mpc2_x $pmos_short $mpc1_x \
-                          $pmos_long $mp1_x $pmos_long $mp2_x $pmos_long $mp3_x] {
-        ptat::place $cell $x $row_y
+    # PMOS block. Heights are taken from the top edge as in the bridge, so that with both tops
+    # on one line the 16 um channels of MP1..MP3 lie level with the bridge's units.
+    set pitch 5.0
+    set ring_width 1.0
+    set y_mirror [expr {$top - 11.92}]
+    set y_cascode [expr {$top - 22.6}]
+    set ring_x1 0.5
+    set ring_y1 [expr {$top - 25.6}]
+    set ring_y2 [expr {$top - 1.7}]
+    set y_source [expr {$ring_y2 - $ring_width + 0.1}]
+    set x_first [expr {$ring_x1 + $ring_width + 3.365}]
+    set order {DUMMY MP2 MP1 MP3 DUMMY}
+    set x_finger_last [expr {$x_first + $pitch * ([llength $order] - 1)}]
+    set ring_x2 [expr {$x_finger_last + 3.175 + $ring_width}]
+    set y_pg [expr {$y_mirror + 3.0}]
+    set x_vpc [expr {$ring_x2 + 2.0}]
+    ptat::ntap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
+    ptat::rect nwell [expr {$ring_x1 - 0.5}] [expr {$ring_y1 - 0.5}] \
+        [expr {$ring_x2 + 0.5}] [expr {$ring_y2 + 0.5}]
+
+    # mirror row DUMMY MP2 MP1 MP3 DUMMY, cascodes under MP1 and MP2
+    lassign [ptat::contact_x 4] cx1 cx2
+    lassign [ptat::gate_x 4] gx1 gx2
+    set gxc [expr {($gx1 + $gx2) / 2.0}]
+    set index 0
+    foreach name $order {
+        set x [expr {$x_first + $pitch * $index}]
+        incr index
+        ptat::place [expr {$name eq "MP3" ? $pmos_drain : $pmos_unit}] $x $y_mirror 90
+        ptat::rect metal1 [expr {$x + $cx1}] [expr {$y_mirror + 8.04}] [expr {$x + $cx2}] $y_source
+        if {$name eq "DUMMY"} {
+            ptat::rect metal1 [expr {$x + 2.02}] [expr {$y_mirror - 8.34}] [expr {$x + 2.23}] $y_source
+            ptat::rect metal1 [expr {$x + $cx1}] [expr {$y_mirror - 8.34}] [expr {$x + 2.23}] [expr {$y_mirror - 8.04}]
+            continue
+        }
+        set x_gate($name) [expr {$x + $gxc}]
+        ptat::rect via2 [expr {$x + $gxc - 0.1}] [expr {$y_pg - 0.1}] [expr {$x + $gxc + 0.1}] [expr {$y_pg + 0.1}]
+        set x_stub($name) [expr {$x - 0.095}]
+        if {$name eq "MP3"} {
+            set y_stub($name) [expr {$y_mirror - 8.09}]
+            continue
+        }
+        set cascode [dict get {MP1 MPC1 MP2 MPC2} $name]
+        ptat::place $pmos_cascode $x $y_cascode 90
+        ptat::rect metal1 [expr {$x + $cx1}] [expr {$y_cascode + 1.04}] [expr {$x + $cx2}] [expr {$y_mirror - 8.04}]
+        ptat::rect via2 [expr {$x + $gxc - 0.1}] [expr {$y_cascode - 0.1}] [expr {$x + $gxc + 0.1}] [expr {$y_cascode + 0.1}]
+        set x_gate($cascode) [expr {$x + $gxc}]
+        set x_stub($cascode) [expr {$x - 0.095}]
+        set y_stub($cascode) [expr {$y_cascode - 1.09}]
     }
-    # VDD rail above the guard rings, held off them by the wide-line space and joined by narrow necks
-    ptat::rect metal1 [expr {$mpc2_x - 1.78}] [expr {$row_y + 2.89}] [expr {$mp3_x + 8.78}] [expr {$row_y + 4.0}]
-    foreach x [list $mpc2_x $mpc1_x $mp1_x $mp2_x $mp3_x] {
-        ptat::rect metal1 [expr {$x - 0.14}] [expr {$row_y + 2.6}] [expr {$x + 0.14}] [expr {$row_y + 2.95}]
+
+    # drains down to the channel: MPC1 to PG_P, MPC2 to VB, MP3 to VCASN
+    foreach {name track} [list MPC1 $track_pgp MPC2 $track_vb MP3 $track_vcasn] {
+        set x $x_stub($name)
+        ptat::rect metal2 [expr {$x - 0.3}] $track [expr {$x + 0.3}] $y_stub($name)
+        ptat::via2 [expr {$x - 0.3}] $track [expr {$x + 0.3}] [expr {$track + 0.8}]
     }
-    foreach x [list $mp1_x $mp2_x $mp3_x] {
-        ptat::rect metal1 [expr {$x + 8.19}] [expr {$row_y - 0.5}] [expr {$x + 8.7}] [expr {$row_y + 0.5}]
-    }
-    # N1 and N2
-    ptat::rect metal2 [expr {$mpc1_x + 1.09}] [expr {$row_y - 0.4}] [expr {$mp1_x - 8.09}] [expr {$row_y + 0.2}]
-    ptat::via2 [expr {$mpc2_x + 1.09}] [expr {$row_y - 1.4}] [expr {$mpc2_x + 1.29}] [expr {$row_y - 0.8}]
-    ptat::via2 [expr {$mp2_x - 8.29}] [expr {$row_y - 1.4}] [expr {$mp2_x - 8.09}] [expr {$row_y - 0.8}]
-    ptat::rect metal3 [expr {$mpc2_x + 1.09}] [expr {$row_y - 1.4}] [expr {$mp2_x - 8.09}] [expr {$row_y - 0.8}]
-    # gates: PG_P on the mirror, VPC on the cascodes
-    foreach x [list $mp1_x $mp2_x $mp3_x] {
-        ptat::gate_tap $x 7.0 $gate_y1 $gate_y2
-        ptat::via2 [expr {$x - 6.8}] $gate_y1 [expr {$x + 6.8}] $gate_y2
-    }
-    ptat::rect metal3 [expr {$mp1_x - 7.0}] $gate_y1 73.5 $gate_y2
-    foreach x [list $mpc2_x $mpc1_x] {
-        ptat::gate_tap $x 0.5 $gate_y1 $gate_y2
-        ptat::via2 [expr {$x - 0.3}] $gate_y1 [expr {$x + 0.3}] $gate_y2
-    }
-    ptat::rect metal3 [expr {$mpc2_x - 0.5}] $gate_y1 [expr {$mpc1_x + 0.5}] $gate_y2
-    ptat::via2 72.9 $gate_y1 73.5 $gate_y2
-    # drains down to the channel
-    set below [expr {$row_y - 1.8}]
-    ptat::rect metal2 [expr {$mpc2_x - 1.29}] $track_vb [expr {$mpc2_x - 1.09}] $below
-    ptat::rect metal2 [expr {$mpc2_x - 1.29}] $track_vb [expr {$x0 - 1.5}] [expr {$row_y - 3.4}]
-    ptat::via2 [expr {$mpc2_x - 1.29}] $track_vb [expr {$x0 - 1.5}] [expr {$track_vb + 0.8}]
-    ptat::rect metal2 [expr {$mpc1_x - 1.29}] $track_pgp [expr {$mpc1_x - 1.09}] $below
-    ptat::via2 [expr {$mpc1_x - 1.29}] $track_pgp [expr {$mpc1_x - 1.09}] [expr {$track_pgp + 0.8}]
-    ptat::rect metal2 [expr {$mp3_x - 8.29}] $track_vcasn [expr {$mp3_x - 8.09}] $below
-    ptat::via2 [expr {$mp3_x - 8.29}] $track_vcasn [expr {$mp3_x - 8.09}] [expr {$track_vcasn + 0.8}]
+
+    # gate lines on Metal3: PG_P across the mirror, VPC across the cascodes
+    ptat::rect metal3 [expr {$x_gate(MP2) - 0.3}] [expr {$y_pg - 0.25}] 73.5 [expr {$y_pg + 0.25}]
+    ptat::via2 72.9 [expr {$y_pg - 0.25}] 73.5 [expr {$y_pg + 0.25}]
+    ptat::rect metal3 [expr {$x_gate(MPC2) - 0.3}] [expr {$y_cascode - 0.25}] \
+        [expr {$x_vpc + 0.3}] [expr {$y_cascode + 0.25}]
+    ptat::via2 [expr {$x_vpc - 0.3}] [expr {$y_cascode - 0.25}] [expr {$x_vpc + 0.3}] [expr {$y_cascode + 0.25}]
 
     # channel tracks
     ptat::rect metal3 [expr {$x0 + 1.5}] $track_c8 97.7 [expr {$track_c8 + 0.8}]
-    ptat::rect metal3 [expr {$mpc2_x - 1.29}] $track_vb 79.3 [expr {$track_vb + 0.8}]
-    ptat::rect metal3 [expr {$mp3_x - 8.29}] $track_vcasn [expr {$mnb_x + 0.15}] [expr {$track_vcasn + 0.8}]
-    ptat::rect metal3 [expr {$mpc1_x - 1.29}] $track_pgp 92.4 [expr {$track_pgp + 0.8}]
+    ptat::rect metal3 [expr {$x0 - 2.22}] $track_vb 79.3 [expr {$track_vb + 0.8}]
+    ptat::rect metal3 [expr {$x_stub(MP3) - 0.3}] $track_vcasn [expr {$mnb_x + 0.15}] [expr {$track_vcasn + 0.8}]
+    ptat::rect metal3 [expr {$x_stub(MPC1) - 0.3}] $track_pgp 92.4 [expr {$track_pgp + 0.8}]
     foreach {x track} [list [expr {$mnc8_x}] $track_vcasn [expr {$mnb_x}] $track_vcasn \
                            92.2 $track_pgp 97.5 $track_c8] {
         ptat::via2 [expr {$x - 0.15}] $track [expr {$x + 0.15}] [expr {$track + 0.8}]
     }
 
-    # pins
-    ptat::pin VPC $mpc1_x 0.6 [expr {$row_y + 2.1}] $top
-    ptat::pin VDD $mp2_x 2.0 [expr {$row_y + 2.89}] $top
-    ptat::rect via1 [expr {$mp2_x - 0.9}] [expr {$row_y + 2.95}] [expr {$mp2_x + 0.9}] [expr {$row_y + 3.95}]
-    ptat::pin PG_P 73.2 0.6 $track_pgp $top
-    ptat::pin VCASN 76.1 0.6 $track_vcasn $top
-    ptat::pin VB 79.0 0.6 $track_vb $top
-    ptat::pin C8 81.9 0.6 $track_c8 $top
+    # pins, numbered in the schematic's port order
+    set x_vdd [expr {($ring_x1 + $ring_x2) / 2.0}]
+    ptat::pin VDD 1 $x_vdd 2.0 [expr {$ring_y2 - $ring_width}] $top
+    ptat::rect via1 [expr {$x_vdd - 0.9}] [expr {$ring_y2 - $ring_width + 0.1}] [expr {$x_vdd + 0.9}] [expr {$ring_y2 - 0.1}]
+    ptat::pin VSS 2 90.4 2.0 93.0 $top
+    ptat::rect via1 89.5 93.1 91.3 [expr {$y_last + 3.41}]
+    ptat::pin PG_P 3 73.2 0.6 $track_pgp $top
+    ptat::pin VPC 4 $x_vpc 0.6 [expr {$y_cascode - 0.25}] $top
+    ptat::pin VCASN 5 76.1 0.6 $track_vcasn $top
+    ptat::pin VB 6 79.0 0.6 $track_vb $top
+    ptat::pin C8 7 81.9 0.6 $track_c8 $top
     foreach {x track} [list 73.2 $track_pgp 76.1 $track_vcasn 79.0 $track_vb 81.9 $track_c8] {
         ptat::via2 [expr {$x - 0.3}] $track [expr {$x + 0.3}] [expr {$track + 0.8}]
     }
-    ptat::pin VSS 90.4 2.0 93.0 $top
-    ptat::rect via1 89.5 93.1 91.3 [expr {$y_last + 3.41}]
-    ptat::pin NB 102.8 0.6 $bar_y1 $top
+    ptat::pin NB 8 102.8 0.6 $bar_y1 $top
     ptat::via2 102.5 $bar_y1 103.1 $bar_y2
 
     select top cell
