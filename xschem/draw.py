@@ -229,6 +229,13 @@ def pd():
     for net in parked_low:
         cell.nmos(f"ML_{net}", net, "ENB", "VSS", "VSS", SWITCH, "parks at VSS")
     cell.nmos("MSER", "OTAOUT", "ENI", "GATE", "VSS", (2, 0.5), "opens the OTA from the parked pass gate")
+    # slew boost of the pass gate
+    # The OTA tail (I_P / 2) slews the gate down from its parked level through CC in up to 14 us at
+    # ss_cold, so we sink another I_P from the gate until I_C passes I_P / 3 (DETC high).
+    cell.pmos("MBOOSTP", "BOOST", "DETC", "VDD", "VDD", LOGIC_P, "inverter: on while I_C is below I_P / 3")
+    cell.nmos("MBOOSTN", "BOOST", "DETC", "VSS", "VSS", LOGIC_N, "inverter: on while I_C is below I_P / 3")
+    cell.nmos("MBOOST", "GATE", "BOOST", "SINK", "VSS", SWITCH, "lets go of the gate once DETC is high")
+    cell.nmos("MSINK", "SINK", "NREF_P", "VSS", "VSS", NU, "I_P: three times the OTA slew, RTOP stays below 1.2 V")
     # weak pulls: long stacks, no current with the pin at its rest level
     for pin, count in (("EN", 4), ("TRIM2", 4), ("TRIM1", 4), ("TRIM0", 4)):
         previous = pin
