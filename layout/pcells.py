@@ -19,6 +19,12 @@ PCELLS = [
     # R_PTAT (111 um) as two series segments and a dummy strip on each side. Each segment is
     # 55.365 um because the extra pair of heads adds 70 Ohm: the two give the single strip's 28.59 kOhm.
     ("rppd_w1_l55p365", "rppd", {"w": "1u", "l": "55.365u", "b": "0"}),
+    # R_CTAT: the top segment, the tap segments and the equal segments below tap 0
+    ("rppd_w1_l5", "rppd", {"w": "1u", "l": "5u", "b": "0"}),
+    ("rppd_w1_l7p7", "rppd", {"w": "1u", "l": "7.7u", "b": "0"}),
+    ("rppd_w1_l95p55", "rppd", {"w": "1u", "l": "95.55u", "b": "0"}),
+    # leakage match of R_CTAT's top node: npn13G2 with ten emitters
+    ("npn13G2_nx10", "npn13G2", {"Nx": "10"}),
 ]
 
 

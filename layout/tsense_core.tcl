@@ -34,7 +34,10 @@ set x 0
 foreach cell $order {
     lassign $size($cell) width cell_height
     set origin($cell) [list $x [expr {$height - $cell_height}]]
+    # a cell drawn earlier in the session answers port queries only once it is the edit cell again
     load $cell
+    select top cell
+    edit
     for {set index 1} {$index <= [port last]} {incr index} {
         set pin [port $index name]
         findlabel $pin
