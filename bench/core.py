@@ -11,7 +11,7 @@ def main():
     if temp[0] > -40 or temp[-1] < 150:
         raise meas.MeasureError(f"core: the sweep covers {temp[0]:g} to {temp[-1]:g} C, not -40 to 150 C")
 
-    meas.ptat_live(record["v(xcore.xptat.e8)"], temp)
+    meas.ptat_live(record["vrptat"], temp)
     meas.tap_live(record["v(tap)"], record["v(vbe)"])
     meas.inside_window(record["v(gate)"], record["v(mir)"] - record["v(wl)"], record["v(wh)"])
 

@@ -35,5 +35,6 @@ set wr_vecnames
 save v(outp) v(outn) v(xcore.xptat.e8) v(tap) v(vbe) v(gate) v(mir) v(wh) v(wl)
 dc temp -40 150 5
 let idiff = (v(outp) - v(outn)) / 20e3
-wrdata core.dat idiff v(xcore.xptat.e8) v(tap) v(vbe) v(gate) v(mir) v(wh) v(wl)
+let vrptat = v(xcore.xptat.e8)
+wrdata core.dat idiff vrptat v(tap) v(vbe) v(gate) v(mir) v(wh) v(wl)
 .endc
