@@ -203,3 +203,26 @@ now set rshunt = 1e12, a 1 TΩ resistor from every node to ground, which adds pi
 the wake-up through. The supply dip of bench vce still stopped at QB1 or Q1_1 on the way back from
 1.2 V when its edges took 1 µs (ss_cold and tt). With 10 µs edges every corner completes, so the dip
 is judged with 10 µs edges and the 1 µs case is covered by the fast ramp from 0 V.
+
+The half tail left the wake-up 0.7 µs inside its limit
+--------------------------------------------------------
+
+After the CTAT repair the wake-up at ss_cold took 19.3 µs against 20 µs, and the crossing ss, 3.0 V,
+150 °C took 20.6 µs (bench wakeup, schematic). The PTAT cell and the NMOS references were settled by
+about 8 µs. The time went into the pass gate: it is parked at VDD but works at 0.33 V at ss_cold,
+and the OTA's half tail slews it through CC at about 0.16 V/µs. The power-down cell now adds a
+pull-down of one I_P (MSINK, 8/16 µm, gate NREF_P) on the gate through a switch (MBOOST) that an
+inverter of DETC opens once I_C passes I_P/3. While EN is low DETC and NREF_P are parked at VSS, so
+nothing flows. Wake-up is then 9.6 µs at ss_cold, 5.9 µs at tt, 11.6 µs at ff_hot and 12.4 µs at
+the crossing (bench wakeup, schematic). A pull-down of two I_P overshot the gate, because PG_C lags
+it, and lifted RTOP to 1.34 V at tt and 1.41 V at ff_hot, so one I_P was kept.
+
+The extracted core renamed the nets that the benches read
+-------------------------------------------------------
+
+signoff maps a probe written with the schematic's path, v(xcore.xptat.e8), onto the flat extracted
+net, but the vector then keeps the extracted name (v(xcore.xptat_e8)), and a node named inside a
+B-source expression is not mapped at all. The core bench now writes its R_PTAT voltage under a name
+of its own (vrptat). Bench tempco still names the bridge nets inside the B-sources of its headroom
+replicas, so with the extracted core it found a floating node and no operating point; the sensor
+configuration keeps the schematic core until that bench is reworked.
