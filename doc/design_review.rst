@@ -106,3 +106,36 @@ revision).
      - Rows trim_step_low and trim_step_high (own, each step between 0.8 and 1.8 °C, lower null for
        a higher code) and trim_open; planted fault ``trim_bits_swapped`` (TRIM[0] and TRIM[2]
        exchanged in the tree) must fail trim_step_low.
+   * - D2
+     - On a 1 µs supply ramp with EN high the pass-gate capacitor to VSS held the gate low while PG_C
+       rose, so the pass PMOS turned fully on and RTOP (the leakage-matching npn's VCE) reached
+       1.74 V at ff_hot.
+     - blocks npn_vce
+     - CC runs from the pass gate to VDD, so the gate follows a supply step as PG_C does.
+     - Row npn_vce_supply (own, every corner, bench vce: 1 µs and 1 ms ramps with EN high and a
+       3.6 to 1.2 to 3.6 V dip): 1.17 V at ss_cold, 1.04 V at tt, 1.20 V at ff_hot (schematic,
+       single-corner runs). Row ctat_pm keeps 62.6° or more at the three corners.
+   * - D3
+     - At the passives-against-transistors crossings the OTA sat at its window edge and the loop gain
+       fell to 33 to 37 dB, below the loop bench's 40 dB.
+     - blocks ctat_pm at a crossing
+     - OTA load 40/24 µm near weak inversion with an I_P/2 tail, pass PMOS 8.5/8 µm; the pass gate is
+       pulled down by one I_P during wake-up (power-down cell) to win back the slew time.
+     - signoff/tsense_crossings.toml (six crossings, slope, null, linearity and phase margin rows,
+       run by CI); loop gain 42.2 and 42.6 dB at the two passives crossings (schematic). The 0.2 V
+       window aim is missed there (0.057 V floor, 0.14 V ceiling, doc/crossings.rst).
+   * - D4
+     - 50 mV of supply ripple moved the reading by up to 21 °C peak to peak; VDD to I_diff peaked at
+       37 µA/V near 220 kHz.
+     - misleads every reading
+     - The same capacitor return as D2.
+     - Row supply_rejection (own, tt, bench psrr, at most 2 µA/V): 1.71 µA/V at 126 kHz; row
+       supply_ripple_agreement (transient at 100 kHz against AC). Schematic, single-corner runs.
+   * - D5
+     - R_CTAT's bottom segment was 1047 µm, beyond the rppd PCell's 1 mm; the core's hv MOS are
+       longer than the PCell form's 10 µm.
+     - blocks the layout
+     - R_CTAT below tap 0 is eleven 95.55 µm segments. The long MOS are kept (series stacks cost
+       the loop its margin) and listed in signoff/pending (long_hv_mos). tsense_pd's pulls are
+       the next step.
+     - signoff/tsense_core.toml: the drawn core passes the kit's DRC and matches in LVS.
