@@ -70,7 +70,6 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem an
 installed, each of these commands does its own set-up (Python packages from requirements.txt, leaf
 netlists from the schematics):
 
-    make layout        # the drawn core: build/layout/tsense_core.gds
     make transfer      # the sensor's main job: the tt transfer curve, printed, and plotted to build/transfer.png
     make test          # the tests (the command CI runs)
 
@@ -78,7 +77,7 @@ netlists from the schematics):
 every row of the specification; only a last line of `SIGNOFF PASS` is signed off. CI (`.ci/run`) runs
 `make test`, then `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
-Other targets: `make plots` redraws the datasheet curves from the last `signoff run`, and `make
+Other targets: `make layout` draws the core into build/layout/tsense_core.gds (Magic, the scripts in layout/); `make plots` redraws the datasheet curves from the last `signoff run`, and `make
 crossings` runs the shortest benches at the crossings of the ranges (doc/crossings.rst).
 
 ## Files
