@@ -25,7 +25,7 @@ netlists: $(NETLISTS)
 # The drawn core: Magic writes the GDS, and the core's schematic for LVS gathers its cells into one file.
 layout: build/layout/tsense_core.gds build/core/tsense_core.spice
 
-build/layout/tsense_core.gds: layout/tsense_core.tcl $(DRAWN:%=layout/%.tcl) layout/pcells.py
+build/layout/tsense_core.gds: layout/tsense_core.tcl layout/ports.tcl $(DRAWN:%=layout/%.tcl) layout/pcells.py
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag $@
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tsense_core.tcl \

@@ -95,6 +95,8 @@ proc bridge::nmos_order {} {
     return [concat DUMMY $half MNRC MNRP [lreverse $half] DUMMY]
 }
 
+source layout/ports.tcl
+
 proc draw_tsense_bridge {} {
     set pp $bridge::pmos_pitch
     set np $bridge::nmos_pitch
@@ -349,18 +351,7 @@ proc draw_tsense_bridge {} {
 
     # ports, in the schematic's order
     set x_port [dict merge $pins [dict create VDD $x_vdd VSS $x_vss]]
-    set number 1
-    foreach net {VDD VSS PG_P PG_C VPC VNC ENB NREF_P NREF_C OUTP OUTN} {
-        set x [dict get $x_port $net]
-        set half [expr {$net in {VDD VSS} ? 1.0 : 0.3}]
-        box values [expr {$x - $half}] [expr {$y_top - 0.6}] [expr {$x + $half}] $y_top
-        label $net n metal2
-        port make $number
-        if {$net in {VDD VSS}} {
-            port use [expr {$net eq "VDD" ? "power" : "ground"}]
-        }
-        incr number
-    }
+    label_ports tsense_bridge {VDD VSS PG_P PG_C VPC VNC ENB NREF_P NREF_C OUTP OUTN} $x_port $y_top
 
     # The finger cells are saved beside the cell, so that the .mag reads back whole.
     foreach cell [concat [lmap {key name} [array get bridge::devices] {set name}] tsense_bridge] {

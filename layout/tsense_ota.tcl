@@ -100,6 +100,8 @@ proc ota::abba {count {flip 0}} {
     return $order
 }
 
+source layout/ports.tcl
+
 proc draw_tsense_ota {} {
     array unset ota::devices
     set pins $ota::pins
@@ -280,26 +282,7 @@ proc draw_tsense_ota {} {
     ota::rect via1 [expr {$x_vdd - 0.9}] [expr {$y_ntap_top + 0.1}] [expr {$x_vdd + 0.9}] [expr {$y_ntap_top + $ring_n - 0.1}]
 
     # ports, in the schematic's order
-    set number 1
-    foreach net {VDD VSS PG_P INP INN OUT MIR} {
-        set x [dict get $pins $net]
-        set half [expr {$net in {VDD VSS} ? 1.0 : 0.3}]
-        box values [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y_top - 0.6}]] \
-            [format %.3f [expr {$x + $half}]] [format %.3f $y_top]
-        label $net n metal2
-        port make $number
-        if {$net in {VDD VSS}} {
-            port use [expr {$net eq "VDD" ? "power" : "ground"}]
-        }
-        incr number
-    }
-
-    select top cell
-    set bounds [box values]
-    if {[lindex $bounds 0] != 0 || [lindex $bounds 1] != 0} {
-        error "tsense_ota: lower-left corner at [lrange $bounds 0 1], not at the origin"
-    }
-    puts "tsense_ota: bounding box $bounds"
+    label_ports tsense_ota {VDD VSS PG_P INP INN OUT MIR} $pins $y_top
     foreach {net x} $pins {
         puts "tsense_ota: pin $net at x = [format %.3f $x]"
     }

@@ -177,6 +177,8 @@ proc vbe2i::head_bar {x_a x_b y_head} {
     rect metal1 [expr {min($x_a, $x_b) + 0.02}] $y_head [expr {max($x_a, $x_b) + 0.98}] [expr {$y_head + 0.3}]
 }
 
+source layout/ports.tcl
+
 proc draw_tsense_vbe2i {} {
     set kit $::env(PDK_ROOT)/ihp-sg13g2
     array unset vbe2i::devices
@@ -599,26 +601,7 @@ proc draw_tsense_vbe2i {} {
     vbe2i::rect via1 [expr {$x_vdd - 0.9}] [expr {$y_ntap_top + 0.1}] [expr {$x_vdd + 0.9}] [expr {$y_ntap_top + 0.9}]
 
     # ports, in the schematic's order
-    set number 1
-    foreach net {VDD VSS PG_P VPC PG_C GATE VBE TAP TRIM3 TRIM2 TRIM1 TRIM0} {
-        set x [dict get $pins $net]
-        set half [expr {$net in {VDD VSS} ? 1.0 : 0.3}]
-        box values [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y_top - 0.6}]] \
-            [format %.3f [expr {$x + $half}]] [format %.3f $y_top]
-        label $net n metal2
-        port make $number
-        if {$net in {VDD VSS}} {
-            port use [expr {$net eq "VDD" ? "power" : "ground"}]
-        }
-        incr number
-    }
-
-    select top cell
-    set bounds [box values]
-    if {[lindex $bounds 0] != 0 || [lindex $bounds 1] != 0} {
-        error "tsense_vbe2i: lower-left corner at [lrange $bounds 0 1], not at the origin"
-    }
-    puts "tsense_vbe2i: bounding box $bounds"
+    label_ports tsense_vbe2i {VDD VSS PG_P VPC PG_C GATE VBE TAP TRIM3 TRIM2 TRIM1 TRIM0} $pins $y_top
     foreach {net x} $pins {
         puts "tsense_vbe2i: pin $net at x = [format %.3f $x]"
     }
