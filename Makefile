@@ -59,7 +59,7 @@ plots: setup
 	$(PYTHON) tools/plots.py
 
 # outside CI: the shortest benches at the crossings of the ranges
-crossings: setup netlists
+crossings: setup netlists layout
 	bash tools/crossings.sh
 
 clean:

@@ -32,9 +32,9 @@ XWL wl wl 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xcore.xptat.e8) v(tap) v(vbe) v(gate) v(mir) v(wh) v(wl)
+save v(outp) v(outn) v(xcore.e8) v(tap) v(vbe) v(gate) v(mir) v(wh) v(wl)
 dc temp -40 150 5
 let idiff = (v(outp) - v(outn)) / 20e3
-let vrptat = v(xcore.xptat.e8)
+let vrptat = v(xcore.e8)
 wrdata core.dat idiff vrptat v(tap) v(vbe) v(gate) v(mir) v(wh) v(wl)
 .endc

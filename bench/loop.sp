@@ -53,7 +53,7 @@ foreach t -40 55 150
   op
   let kick = @n.xstartup.xmk.nsg13_hv_nmos[ids]
   let iptat = i(vip)
-  wrdata loop_op_0_{$t}.dat v(xcore.xptat.e8) v(tap) v(vbe) v(otaout) v(wh) v(mir) v(wl) kick iptat
+  wrdata loop_op_0_{$t}.dat v(xcore.e8) v(tap) v(vbe) v(otaout) v(wh) v(mir) v(wl) kick iptat
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 20 1 100meg
@@ -74,7 +74,7 @@ foreach t -40 55 150
   op
   let kick = @n.xstartup.xmk.nsg13_hv_nmos[ids]
   let iptat = i(vip)
-  wrdata loop_op_8_{$t}.dat v(xcore.xptat.e8) v(tap) v(vbe) v(otaout) v(wh) v(mir) v(wl) kick iptat
+  wrdata loop_op_8_{$t}.dat v(xcore.e8) v(tap) v(vbe) v(otaout) v(wh) v(mir) v(wl) kick iptat
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 20 1 100meg
@@ -95,7 +95,7 @@ foreach t -40 55 150
   op
   let kick = @n.xstartup.xmk.nsg13_hv_nmos[ids]
   let iptat = i(vip)
-  wrdata loop_op_15_{$t}.dat v(xcore.xptat.e8) v(tap) v(vbe) v(otaout) v(wh) v(mir) v(wl) kick iptat
+  wrdata loop_op_15_{$t}.dat v(xcore.e8) v(tap) v(vbe) v(otaout) v(wh) v(mir) v(wl) kick iptat
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 20 1 100meg

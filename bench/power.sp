@@ -40,13 +40,13 @@ XWL wl wl 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd1) i(vdd2) v(en) v(valid) v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir)
+save i(vdd1) i(vdd2) v(en) v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir)
 + v(wh) v(wl) i(vip) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 tran 20n 60u
 let idd_driven = -i(vdd1)
 let idd_open = -i(vdd2)
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata power.dat idd_driven idd_open v(en) v(valid) v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout)
+wrdata power.dat idd_driven idd_open v(en) v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout)
 + v(xdut.mir) v(wh) v(wl) kick iptat
 .endc

@@ -14,13 +14,13 @@ Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl)
+save v(outp) v(outn) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl)
 + i(vip) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 op
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata psrr_op.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata psrr_op.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 ac dec 20 1k 10meg
 let hdiff = (v(outp) - v(outn)) / 20e3
 wrdata psrr_ac.dat hdiff
@@ -30,5 +30,5 @@ tran 20n 150u
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata psrr_tran.dat idiff v(vdd) v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata psrr_tran.dat idiff v(vdd) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 .endc

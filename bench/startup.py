@@ -12,7 +12,7 @@ def main():
     ends = []
     for case in CASES:
         end = slice(-1, None)
-        meas.ptat_live(record[f"v(xdut_{case}.xcore.xptat.e8)"][end], run.temp_c)
+        meas.ptat_live(record[f"v(xdut_{case}.xcore.e8)"][end], run.temp_c)
         meas.startup_released(record[f"kick_{case}"][end], record[f"iptat_{case}"][end])
         ends.append((f"ptat_{case}_ua", float(record[f"iptat_{case}"][-1]) * 1e6))
     meas.figures(ends + [("ptat_ua", min(value for _, value in ends))])

@@ -49,7 +49,7 @@ VLOAD vl 0 1.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut_fast.xcore.xptat.e8) i(vipfast) @n.xdut_fast.xstartup.xmk.nsg13_hv_nmos[ids] v(valid_fast) v(xdut_slow.xcore.xptat.e8) i(vipslow) @n.xdut_slow.xstartup.xmk.nsg13_hv_nmos[ids] v(valid_slow) v(xdut_late.xcore.xptat.e8) i(viplate) @n.xdut_late.xstartup.xmk.nsg13_hv_nmos[ids] v(valid_late)
+save v(xdut_fast.xcore.e8) i(vipfast) @n.xdut_fast.xstartup.xmk.nsg13_hv_nmos[ids] v(valid_fast) v(xdut_slow.xcore.e8) i(vipslow) @n.xdut_slow.xstartup.xmk.nsg13_hv_nmos[ids] v(valid_slow) v(xdut_late.xcore.e8) i(viplate) @n.xdut_late.xstartup.xmk.nsg13_hv_nmos[ids] v(valid_late)
 tran 0.2u 1.05m
 let kick_fast = @n.xdut_fast.xstartup.xmk.nsg13_hv_nmos[ids]
 let kick_slow = @n.xdut_slow.xstartup.xmk.nsg13_hv_nmos[ids]
@@ -57,5 +57,5 @@ let kick_late = @n.xdut_late.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat_fast = i(vipfast)
 let iptat_slow = i(vipslow)
 let iptat_late = i(viplate)
-wrdata startup.dat v(xdut_fast.xcore.xptat.e8) kick_fast iptat_fast v(valid_fast) v(xdut_slow.xcore.xptat.e8) kick_slow iptat_slow v(valid_slow) v(xdut_late.xcore.xptat.e8) kick_late iptat_late v(valid_late)
+wrdata startup.dat v(xdut_fast.xcore.e8) kick_fast iptat_fast v(valid_fast) v(xdut_slow.xcore.e8) kick_slow iptat_slow v(valid_slow) v(xdut_late.xcore.e8) kick_late iptat_late v(valid_late)
 .endc

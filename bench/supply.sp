@@ -13,16 +13,16 @@ Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl)
+save v(outp) v(outn) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl)
 + i(vip) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 dc vdd 3.0 3.6 0.05
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata supply_vdd.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata supply_vdd.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 dc temp -40 150 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata supply_temp.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata supply_temp.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 .endc

@@ -6,7 +6,7 @@ import numpy as np
 import meas
 
 NPN_NODES = ["vce_q8", "v(xdut.vb)", "v(xdut.nb)", "v(xdut.xstartup.cs)", "v(xdut.vbe)",
-             "v(xdut.xcore.xctat.xvbe2i.rtop)"]
+             "v(xdut.xcore.rtop)"]
 HEADROOM = [f"hr{index}" for index in range(1, 9)]
 
 

@@ -19,7 +19,7 @@ Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl)
+save v(outp) v(outn) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl)
 + i(vip) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 * code 0
 alterparam bit3=0
@@ -31,7 +31,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_0.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_0.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 1
 alterparam bit3=0
 alterparam bit2=0
@@ -42,7 +42,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_1.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_1.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 2
 alterparam bit3=0
 alterparam bit2=0
@@ -53,7 +53,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_2.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_2.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 3
 alterparam bit3=0
 alterparam bit2=0
@@ -64,7 +64,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_3.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_3.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 4
 alterparam bit3=0
 alterparam bit2=1
@@ -75,7 +75,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_4.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_4.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 5
 alterparam bit3=0
 alterparam bit2=1
@@ -86,7 +86,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_5.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_5.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 6
 alterparam bit3=0
 alterparam bit2=1
@@ -97,7 +97,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_6.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_6.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 7
 alterparam bit3=0
 alterparam bit2=1
@@ -108,7 +108,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_7.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_7.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 8
 alterparam bit3=1
 alterparam bit2=0
@@ -119,7 +119,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_8.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_8.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 9
 alterparam bit3=1
 alterparam bit2=0
@@ -130,7 +130,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_9.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_9.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 10
 alterparam bit3=1
 alterparam bit2=0
@@ -141,7 +141,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_10.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_10.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 11
 alterparam bit3=1
 alterparam bit2=0
@@ -152,7 +152,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_11.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_11.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 12
 alterparam bit3=1
 alterparam bit2=1
@@ -163,7 +163,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_12.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_12.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 13
 alterparam bit3=1
 alterparam bit2=1
@@ -174,7 +174,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_13.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_13.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 14
 alterparam bit3=1
 alterparam bit2=1
@@ -185,7 +185,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_14.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_14.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * code 15
 alterparam bit3=1
 alterparam bit2=1
@@ -196,7 +196,7 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_15.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_15.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 * pins open
 alterparam rtrim=1e12
 alterparam bit3=0
@@ -205,5 +205,5 @@ dc temp 20 80 5
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata trim_open.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
+wrdata trim_open.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir) v(wh) v(wl) kick iptat
 .endc

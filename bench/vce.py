@@ -8,7 +8,7 @@ import meas
 CASES = ("fast", "slow", "dip")
 # collector less emitter of Q8, then collectors over an emitter at VSS: Q1, QB, QD, QL, QS
 DEVICES = {"q8": "q8_{}", "q1": "v(xdut_{}.vb)", "qb": "v(xdut_{}.nb)", "qd": "v(xdut_{}.vbe)",
-           "ql": "v(xdut_{}.xcore.xctat.xvbe2i.rtop)", "qs": "v(xdut_{}.xstartup.cs)"}
+           "ql": "v(xdut_{}.xcore.rtop)", "qs": "v(xdut_{}.xstartup.cs)"}
 
 
 def main():
@@ -20,7 +20,7 @@ def main():
     results, worst = [], []
     for case in CASES:
         end = slice(-1, None)
-        meas.ptat_live(record[f"v(xdut_{case}.xcore.xptat.e8)"][end], run.temp_c)
+        meas.ptat_live(record[f"v(xdut_{case}.xcore.e8)"][end], run.temp_c)
         meas.tap_live(record[f"v(xdut_{case}.tap)"][end], record[f"v(xdut_{case}.vbe)"][end])
         peaks = {device: float(np.max(record[name.format(case)])) for device, name in DEVICES.items()}
         worst.append(max(peaks.values()))

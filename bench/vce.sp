@@ -43,20 +43,20 @@ VLOAD vl 0 1.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut_fast.vb) v(xdut_fast.c8) v(xdut_fast.xcore.xptat.e8) v(xdut_fast.nb) v(xdut_fast.vbe) v(xdut_fast.tap)
-+ v(xdut_fast.xcore.xctat.xvbe2i.rtop) v(xdut_fast.xstartup.cs)
-+ v(xdut_slow.vb) v(xdut_slow.c8) v(xdut_slow.xcore.xptat.e8) v(xdut_slow.nb) v(xdut_slow.vbe) v(xdut_slow.tap)
-+ v(xdut_slow.xcore.xctat.xvbe2i.rtop) v(xdut_slow.xstartup.cs)
-+ v(xdut_dip.vb) v(xdut_dip.c8) v(xdut_dip.xcore.xptat.e8) v(xdut_dip.nb) v(xdut_dip.vbe) v(xdut_dip.tap)
-+ v(xdut_dip.xcore.xctat.xvbe2i.rtop) v(xdut_dip.xstartup.cs)
+save v(xdut_fast.vb) v(xdut_fast.c8) v(xdut_fast.xcore.e8) v(xdut_fast.nb) v(xdut_fast.vbe) v(xdut_fast.tap)
++ v(xdut_fast.xcore.rtop) v(xdut_fast.xstartup.cs)
++ v(xdut_slow.vb) v(xdut_slow.c8) v(xdut_slow.xcore.e8) v(xdut_slow.nb) v(xdut_slow.vbe) v(xdut_slow.tap)
++ v(xdut_slow.xcore.rtop) v(xdut_slow.xstartup.cs)
++ v(xdut_dip.vb) v(xdut_dip.c8) v(xdut_dip.xcore.e8) v(xdut_dip.nb) v(xdut_dip.vbe) v(xdut_dip.tap)
++ v(xdut_dip.xcore.rtop) v(xdut_dip.xstartup.cs)
 tran 0.2u 1.05m
-let q8_fast = v(xdut_fast.c8) - v(xdut_fast.xcore.xptat.e8)
-let q8_slow = v(xdut_slow.c8) - v(xdut_slow.xcore.xptat.e8)
-let q8_dip = v(xdut_dip.c8) - v(xdut_dip.xcore.xptat.e8)
-wrdata vce.dat q8_fast v(xdut_fast.xcore.xptat.e8) v(xdut_fast.vb) v(xdut_fast.nb) v(xdut_fast.vbe) v(xdut_fast.tap)
-+ v(xdut_fast.xcore.xctat.xvbe2i.rtop) v(xdut_fast.xstartup.cs)
-+ q8_slow v(xdut_slow.xcore.xptat.e8) v(xdut_slow.vb) v(xdut_slow.nb) v(xdut_slow.vbe) v(xdut_slow.tap)
-+ v(xdut_slow.xcore.xctat.xvbe2i.rtop) v(xdut_slow.xstartup.cs)
-+ q8_dip v(xdut_dip.xcore.xptat.e8) v(xdut_dip.vb) v(xdut_dip.nb) v(xdut_dip.vbe) v(xdut_dip.tap)
-+ v(xdut_dip.xcore.xctat.xvbe2i.rtop) v(xdut_dip.xstartup.cs)
+let q8_fast = v(xdut_fast.c8) - v(xdut_fast.xcore.e8)
+let q8_slow = v(xdut_slow.c8) - v(xdut_slow.xcore.e8)
+let q8_dip = v(xdut_dip.c8) - v(xdut_dip.xcore.e8)
+wrdata vce.dat q8_fast v(xdut_fast.xcore.e8) v(xdut_fast.vb) v(xdut_fast.nb) v(xdut_fast.vbe) v(xdut_fast.tap)
++ v(xdut_fast.xcore.rtop) v(xdut_fast.xstartup.cs)
++ q8_slow v(xdut_slow.xcore.e8) v(xdut_slow.vb) v(xdut_slow.nb) v(xdut_slow.vbe) v(xdut_slow.tap)
++ v(xdut_slow.xcore.rtop) v(xdut_slow.xstartup.cs)
++ q8_dip v(xdut_dip.xcore.e8) v(xdut_dip.vb) v(xdut_dip.nb) v(xdut_dip.vbe) v(xdut_dip.tap)
++ v(xdut_dip.xcore.rtop) v(xdut_dip.xstartup.cs)
 .endc

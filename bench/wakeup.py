@@ -7,7 +7,7 @@ import meas
 
 TOLERANCE = 100e-9
 NPN_NODES = ["vce_q8", "v(xdut.vb)", "v(xdut.nb)", "v(xdut.xstartup.cs)", "v(xdut.vbe)",
-             "v(xdut.xcore.xctat.xvbe2i.rtop)"]
+             "v(xdut.xcore.rtop)"]
 
 
 def main():

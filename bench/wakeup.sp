@@ -14,9 +14,9 @@ RT1 trimlo t1 1k
 RT0 trimlo t0 1k
 Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
 
-.save v(outp) v(outn) v(valid) v(en) v(xdut.xcore.xptat.e8) v(xdut.vb) v(xdut.c8) v(xdut.tap) v(xdut.vbe)
+.save v(outp) v(outn) v(valid) v(en) v(xdut.xcore.e8) v(xdut.vb) v(xdut.c8) v(xdut.tap) v(xdut.vbe)
 + v(xdut.otaout) v(xdut.mir) v(xdut.det) v(wh) v(wl) v(xdut.nb) v(xdut.xstartup.cs)
-+ v(xdut.xcore.xctat.xvbe2i.rtop) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids] i(vip)
++ v(xdut.xcore.rtop) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids] i(vip)
 
 * The npn13G2 of the cascode bias stalls the step at zero current on some edges; 1 TOhm from
 * every node to ground (pA) lets the run through.
@@ -31,13 +31,13 @@ op
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata wakeup_dc.dat idiff v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat
+wrdata wakeup_dc.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat
 alterparam enon=0
 reset
 tran 20n 122u
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-let vce_q8 = v(xdut.c8) - v(xdut.xcore.xptat.e8)
-wrdata wakeup_tran.dat idiff v(en) v(valid) v(xdut.xcore.xptat.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.xctat.xvbe2i.rtop)
+let vce_q8 = v(xdut.c8) - v(xdut.xcore.e8)
+wrdata wakeup_tran.dat idiff v(en) v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
 .endc

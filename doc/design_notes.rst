@@ -220,9 +220,16 @@ it, and lifted RTOP to 1.34 V at tt and 1.41 V at ff_hot, so one I_P was kept.
 The extracted core renamed the nets that the benches read
 -------------------------------------------------------
 
-signoff maps a probe written with the schematic's path, v(xcore.xptat.e8), onto the flat extracted
+signoff maps a probe written with the schematic's path (v(xcore.xptat.e8)) onto the flat extracted
 net, but the vector then keeps the extracted name (v(xcore.xptat_e8)), and a node named inside a
-B-source expression is not mapped at all. The core bench now writes its R_PTAT voltage under a name
-of its own (vrptat). Bench tempco still names the bridge nets inside the B-sources of its headroom
-replicas, so with the extracted core it found a floating node and no operating point; the sensor
-configuration keeps the schematic core until that bench is reworked.
+B-source expression is not mapped at all. The mapping is also made only below an instance of the
+extracted cell written in the deck itself; below the sensor's top, which the decks include, the
+probe v(xdut.xcore.xptat.e8) was not found. Bench tempco named the bridge nets inside the
+B-sources of its headroom replicas, so with the extracted core it found a floating node and no
+operating point.
+
+Fix: the nets that the benches read inside the core (E8, the top of R_PTAT, and RTOP, the top of
+R_CTAT) are named at the core's own level, as pins of tsense_ptat and tsense_vbe2i labelled in
+their layout, so v(xdut.xcore.e8) names the same net in the schematic and in the extracted core.
+The headroom replicas of bench tempco are now self-biased copies of the output stacks whose inner
+nodes stand for the bridge's; nothing in the benches reaches further into the core.

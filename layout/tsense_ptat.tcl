@@ -410,6 +410,10 @@ proc draw_tsense_ptat {} {
     }
     ptat::pin NB 8 102.8 0.6 $bar_y1 $top
     ptat::via2 102.5 $bar_y1 103.1 $bar_y2
+    # E8 is read by the benches only: labelled on the spine, no pin at the edge
+    box values [format %.3f $spine_x1] 3.000 [format %.3f $spine_x2] 4.000
+    label E8 center metal2
+    port make 9
 
     select top cell
     set bounds [box values]

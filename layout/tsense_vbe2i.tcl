@@ -602,6 +602,11 @@ proc draw_tsense_vbe2i {} {
 
     # ports, in the schematic's order
     label_ports tsense_vbe2i {VDD VSS PG_P VPC PG_C GATE VBE TAP TRIM3 TRIM2 TRIM1 TRIM0} $pins $y_top
+    # RTOP is read by the benches only: labelled on the QL collector lane, no pin at the edge
+    box values [format %.3f [expr {$x_lane - 0.25}]] [format %.3f [expr {$y_ql0 + 0.9}]] \
+        [format %.3f [expr {$x_lane + 0.25}]] [format %.3f [expr {$y_ql0 + 1.9}]]
+    label RTOP center metal2
+    port make 13
     foreach {net x} $pins {
         puts "tsense_vbe2i: pin $net at x = [format %.3f $x]"
     }

@@ -77,7 +77,7 @@ def live_in(record, temp_c, index=slice(None), prefix="xdut."):
     """check_live on the vectors of a bench record that follows the benches'
     names (sensor nets under prefix), at the points given by index."""
     ota, low, high = ota_window(record, prefix)
-    return check_live(record[f"v({prefix}xcore.xptat.e8)"][index], temp_c, record[f"v({prefix}tap)"][index],
+    return check_live(record[f"v({prefix}xcore.e8)"][index], temp_c, record[f"v({prefix}tap)"][index],
                       record[f"v({prefix}vbe)"][index], record["kick"][index], record["iptat"][index],
                       ota[index], low[index], high[index])
 

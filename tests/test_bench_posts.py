@@ -19,10 +19,10 @@ COLD = {"vdd": 3.0, "temp": -40.0}
 SLOPE = 118e-9
 VBE_VOLTS = 0.65
 
-E8, TAP, VBE, OTA, MIR = (f"v(xdut.{net})" for net in ("xcore.xptat.e8", "tap", "vbe", "otaout", "mir"))
+E8, TAP, VBE, OTA, MIR = (f"v(xdut.{net})" for net in ("xcore.e8", "tap", "vbe", "otaout", "mir"))
 LIVE = [E8, TAP, VBE, OTA, "v(wh)", MIR, "v(wl)", "kick", "iptat"]
 LIVE_SWEPT = [E8, TAP, VBE, OTA, MIR, "v(wh)", "v(wl)", "kick", "iptat"]
-NPN = ["vce_q8", "v(xdut.vb)", "v(xdut.nb)", "v(xdut.xstartup.cs)", "v(xdut.xcore.xctat.xvbe2i.rtop)"]
+NPN = ["vce_q8", "v(xdut.vb)", "v(xdut.nb)", "v(xdut.xstartup.cs)", "v(xdut.xcore.rtop)"]
 HEADROOM = [f"hr{index}" for index in range(1, 9)]
 
 TEMPCO = ["temp-sweep", "idiff", "v(valid)", *LIVE, *NPN, *HEADROOM]
@@ -35,7 +35,7 @@ SUPPLY_VDD = ["v-sweep", "idiff", *LIVE_SWEPT]
 SWEPT = ["temp-sweep", "idiff", *LIVE_SWEPT]
 STARTUP_CASES = ("fast", "slow", "late")
 STARTUP = ["time"] + [name.format(case) for case in STARTUP_CASES
-                      for name in ("v(xdut_{}.xcore.xptat.e8)", "kick_{}", "iptat_{}", "v(valid_{})")]
+                      for name in ("v(xdut_{}.xcore.e8)", "kick_{}", "iptat_{}", "v(valid_{})")]
 LOOP_CODES = (0, 8, 15)
 LOOP_TEMPS = (-40, 55, 150)
 
@@ -390,7 +390,7 @@ def startup_record(ends=(2e-6, 2e-6, 2e-6), temp=-40.0, vdd=3.0):
     time = np.linspace(0, 1.05e-3, 1051)
     values = {"time": time}
     for case, end in zip(STARTUP_CASES, ends):
-        values[f"v(xdut_{case}.xcore.xptat.e8)"] = np.interp(time, [0, 0.3e-3, 0.6e-3], [0, 0, v_ptat(temp)])
+        values[f"v(xdut_{case}.xcore.e8)"] = np.interp(time, [0, 0.3e-3, 0.6e-3], [0, 0, v_ptat(temp)])
         values[f"kick_{case}"] = np.interp(time, [0, 0.3e-3, 0.5e-3], [0, 1e-6, 1e-12])
         values[f"iptat_{case}"] = np.interp(time, [0, 0.3e-3, 0.6e-3, 0.9e-3], [0, 0, 1.5 * end, end])
         values[f"v(valid_{case})"] = np.interp(time, [0, 0.7e-3, 0.71e-3], [0, 0, vdd])
@@ -405,9 +405,9 @@ def test_startup_known_answer(tmp_path, ends):
 
 
 @pytest.mark.parametrize("vector, value", [
-    ("v(xdut_fast.xcore.xptat.e8)", 0.5 * v_ptat(-40.0)),
+    ("v(xdut_fast.xcore.e8)", 0.5 * v_ptat(-40.0)),
     ("kick_fast", 0.1e-6),
-    ("v(xdut_slow.xcore.xptat.e8)", 0.5 * v_ptat(-40.0)),
+    ("v(xdut_slow.xcore.e8)", 0.5 * v_ptat(-40.0)),
     ("kick_late", 0.1e-6),
 ])
 def test_startup_dead(tmp_path, vector, value):
@@ -503,11 +503,11 @@ def test_sweep_too_short(tmp_path, bench, make, short):
 # vce.py
 
 VCE_CASES = ("fast", "slow", "dip")
-VCE_DEVICES = ["q8_{}", "v(xdut_{}.vb)", "v(xdut_{}.nb)", "v(xdut_{}.vbe)", "v(xdut_{}.xcore.xctat.xvbe2i.rtop)",
+VCE_DEVICES = ["q8_{}", "v(xdut_{}.vb)", "v(xdut_{}.nb)", "v(xdut_{}.vbe)", "v(xdut_{}.xcore.rtop)",
                "v(xdut_{}.xstartup.cs)"]
 VCE = ["time"] + [name.format(case) for case in VCE_CASES
-                  for name in ("q8_{}", "v(xdut_{}.xcore.xptat.e8)", "v(xdut_{}.vb)", "v(xdut_{}.nb)",
-                               "v(xdut_{}.vbe)", "v(xdut_{}.tap)", "v(xdut_{}.xcore.xctat.xvbe2i.rtop)",
+                  for name in ("q8_{}", "v(xdut_{}.xcore.e8)", "v(xdut_{}.vb)", "v(xdut_{}.nb)",
+                               "v(xdut_{}.vbe)", "v(xdut_{}.tap)", "v(xdut_{}.xcore.rtop)",
                                "v(xdut_{}.xstartup.cs)")]
 
 
@@ -521,7 +521,7 @@ def vce_record(order=1, temp=-40.0, end=1.05e-3):
         for name in VCE_DEVICES:
             values[name.format(case)] = np.full(time.size, 0.6)
         values[VCE_DEVICES[(2, 4, 5)[index]].format(case)] = 0.6 + (peaks[index] - 0.6) * bump
-        values[f"v(xdut_{case}.xcore.xptat.e8)"] = np.full(time.size, float(v_ptat(temp)))
+        values[f"v(xdut_{case}.xcore.e8)"] = np.full(time.size, float(v_ptat(temp)))
         values[f"v(xdut_{case}.tap)"] = np.full(time.size, VBE_VOLTS + 1e-3)
         values[f"v(xdut_{case}.vbe)"] = np.full(time.size, VBE_VOLTS)
     return {"vce.dat": (VCE, values)}

@@ -63,7 +63,7 @@ def test_check_live_each_rule(change, rule):
 
 
 def test_live_in_reads_the_bench_names():
-    record = {"v(xdut.xcore.xptat.e8)": np.full(2, LIVE["v_rptat"]), "v(xdut.tap)": np.array([0.6281, 0.6281]),
+    record = {"v(xdut.xcore.e8)": np.full(2, LIVE["v_rptat"]), "v(xdut.tap)": np.array([0.6281, 0.6281]),
               "v(xdut.vbe)": np.array([0.6275, 0.6275]), "kick": np.array([1e-12, 1e-12]),
               "iptat": np.array([2e-6, 2e-6]), "v(xdut.otaout)": np.array([0.74, 1.85]),
               "v(xdut.mir)": np.array([0.7, 0.7]), "v(wl)": np.array([0.5, 0.5]), "v(wh)": np.array([1.9, 1.9])}

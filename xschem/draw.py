@@ -87,7 +87,7 @@ def schematic(cell):
 
 
 def ptat():
-    cell = Cell("tsense_ptat", ["VDD", "VSS", "PG_P", "VPC", "VCASN", "VB", "C8", "NB"])
+    cell = Cell("tsense_ptat", ["VDD", "VSS", "PG_P", "VPC", "VCASN", "VB", "C8", "NB", "E8"])
     cell.pmos("MP1", "N1", "PG_P", "VDD", "VDD", PU, "master of I_P, unit")
     cell.pmos("MPC1", "PG_P", "VPC", "N1", "VDD", PC, "wide-swing cascode, equal VDS on both sides")
     cell.nmos("MNC8", "PG_P", "VCASN", "C8", "VSS", NC, "holds Q8 collector near VBE")
@@ -117,7 +117,7 @@ def ota():
 
 def vbe2i():
     cell = Cell("tsense_vbe2i", ["VDD", "VSS", "PG_P", "VPC", "PG_C", "GATE", "VBE", "TAP",
-                                 "TRIM3", "TRIM2", "TRIM1", "TRIM0"])
+                                 "TRIM3", "TRIM2", "TRIM1", "TRIM0", "RTOP"])
     cell.pmos("MPD", "ND", "PG_P", "VDD", "VDD", PU, "PTAT bias of the CTAT diode")
     cell.pmos("MPDC", "VBE", "VPC", "ND", "VDD", PC, "cascode: VBE free of VDD")
     for index in range(8):

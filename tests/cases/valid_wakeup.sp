@@ -28,6 +28,6 @@ set num_threads=1
 tran 20n 41u
 meas tran valid_max MAX v(valid) FROM=1u TO=41u
 meas tran valid_end FIND v(valid) AT=40u
-meas tran vptat_end FIND v(xdut.xcore.xptat.e8) AT=40u
+meas tran vptat_end FIND v(xdut.xcore.e8) AT=40u
 .endc
 .end
