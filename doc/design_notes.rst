@@ -233,3 +233,12 @@ R_CTAT) are named at the core's own level, as pins of tsense_ptat and tsense_vbe
 their layout, so v(xdut.xcore.e8) names the same net in the schematic and in the extracted core.
 The headroom replicas of bench tempco are now self-biased copies of the output stacks whose inner
 nodes stand for the bridge's; nothing in the benches reaches further into the core.
+
+The extracted core made the hot wake-up runs twenty times slower
+----------------------------------------------------------------
+
+The schematic gives every npn13G2 selft=0, but the extracted netlist takes the kit's default, so
+each of the core's 290 drawn units has its own thermal node. We keep self-heating on, since it is
+what the silicon does. With ngspice's default sparse solver bench wakeup then took about 20 minutes
+at ff_hot (7,459 accepted time points); the KLU solver gives the same figures in under a minute of
+analysis time, so both sensor configurations set it.
