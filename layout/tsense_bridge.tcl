@@ -6,19 +6,8 @@ namespace eval bridge {
     variable nmos_pitch 9.0
 }
 
-proc bridge::rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# one cut with both metals padded to 0.4 um, enough for the Metal2 area rule
-proc bridge::via {kind x y} {
-    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $kind]
-    foreach layer $layers {
-        bridge::rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    bridge::rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+source layout/shapes.tcl
+namespace eval bridge { namespace import ::shape::* }
 
 proc bridge::device {type w l vias} {
     variable devices
@@ -36,36 +25,7 @@ proc bridge::place {cell x y {orientation 90}} {
     getcell $cell $orientation child 0 0 parent $x $y
 }
 
-# Metal of a turned finger, relative to its origin: the cut rows span contact_x across and lie
-# l/2 + 0.04 to l/2 + 0.34 above and below the origin (8.04 to 8.34 for the 16 um units); the
-# gate's Metal2 strip spans gate_x.
-proc bridge::contact_x {w} { return [list [expr {-$w / 2.0 - 0.025}] [expr {$w / 2.0 - 0.165}]] }
 proc bridge::gate_x {w} { return [list [expr {$w / 2.0 - 0.02}] [expr {$w / 2.0 + 0.27}]] }
-
-# p-tap or n-tap ring on Metal1, inset so that implant and oxide stay inside the outer edge
-proc bridge::ring {kind x1 y1 x2 y2 width} {
-    set diff [dict get {p hvpsubdiff n hvnsubdiff} $kind]
-    set cont [dict get {p hvpsc n hvnsc} $kind]
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    set inset [expr {($width - 0.6) / 2.0}]
-    foreach side $sides {
-        lassign $side a b c d
-        bridge::rect metal1 $a $b $c $d
-    }
-    foreach side $sides {
-        lassign $side a b c d
-        bridge::rect $diff [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
-    }
-    foreach side $sides {
-        lassign $side a b c d
-        set i [expr {$inset + 0.15}]
-        bridge::rect $cont [expr {$a + $i}] [expr {$b + $i}] [expr {$c - $i}] [expr {$d - $i}]
-    }
-}
 
 # Row orders. In the PMOS row the I_P and I_C units alternate and MRC sits on the centre; in the
 # NMOS row each x10 set is mirrored about the centre and the two references take the middle pair.
@@ -169,7 +129,7 @@ proc draw_tsense_bridge {} {
     set joint_x {}
 
     # PMOS mirror and cascode rows
-    lassign [bridge::contact_x 4] cx1 cx2
+    lassign [bridge::row_x 4] cx1 cx2
     lassign [bridge::gate_x 4] gx1 gx2
     set gxc [expr {($gx1 + $gx2) / 2.0}]
     set index 0
@@ -221,7 +181,7 @@ proc draw_tsense_bridge {} {
     set x $x_bias_p
     bridge::place $switch_p $x $y_mpys
     bridge::place $bias_p $x $y_mpy
-    lassign [bridge::contact_x 1] bx1 bx2
+    lassign [bridge::row_x 1] bx1 bx2
     bridge::rect metal1 [expr {$x + $bx1}] [expr {$y_mpys + 0.31}] [expr {$x + $bx2}] [expr {$y_ntap_top + 0.1}]
     bridge::rect metal1 [expr {$x + $bx1}] [expr {$y_mpy + 8.04}] [expr {$x + $bx2}] [expr {$y_mpys - 0.31}]
     bridge::via via2 [expr {$x + 0.625}] $y_mpys
@@ -232,7 +192,7 @@ proc draw_tsense_bridge {} {
     bridge::via via2 $x $y_pcc
 
     # NMOS mirror row, with a cascode over each active finger
-    lassign [bridge::contact_x 8] nx1 nx2
+    lassign [bridge::row_x 8] nx1 nx2
     lassign [bridge::gate_x 8] ngx1 ngx2
     set ngxc [expr {($ngx1 + $ngx2) / 2.0}]
     set index 0

@@ -12,6 +12,9 @@ namespace eval ota {
     variable pins {VSS 2.0 PG_P 4.5 INP 6.5 INN 8.5 OUT 10.5 MIR 12.5}
 }
 
+source layout/shapes.tcl
+namespace eval ota { namespace import ::shape::* }
+
 proc ota::size {device key} {
     variable sizes
     return [dict get $sizes $device $key]
@@ -19,21 +22,6 @@ proc ota::size {device key} {
 
 proc ota::finger_w {device} {
     return [expr {double([size $device w]) / [size $device fingers]}]
-}
-
-proc ota::rect {layer x1 y1 x2 y2} {
-    box values [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
-        [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# one cut with both metals padded to 0.4 um
-proc ota::via {kind x y} {
-    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $kind]
-    foreach layer $layers {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc ota::device {type w l} {
@@ -53,29 +41,8 @@ proc ota::place {cell x y} {
     getcell $cell 90 child 0 0 parent [format %.3f $x] [format %.3f $y]
 }
 
-# x span of a turned finger's contact rows, and of its gate strip on Metal1
-proc ota::row_x {w} { return [list [expr {-$w / 2.0 - 0.025}] [expr {$w / 2.0 - 0.165}]] }
 proc ota::gate_x {w} { return [list [expr {$w / 2.0 + 0.02}] [expr {$w / 2.0 + 0.23}]] }
 proc ota::gate_centre {w} { return [expr {$w / 2.0 + 0.125}] }
-
-# straight tap line: Metal1 over the full width, diffusion and contacts inset
-proc ota::tap {kind x1 y1 x2 y2} {
-    set diff [dict get {p hvpsubdiff n hvnsubdiff} $kind]
-    set cont [dict get {p hvpsc n hvnsc} $kind]
-    set width [expr {min($x2 - $x1, $y2 - $y1)}]
-    set inset [expr {($width - 0.6) / 2.0}]
-    rect metal1 $x1 $y1 $x2 $y2
-    rect $diff [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    set inset [expr {$inset + 0.15}]
-    rect $cont [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-}
-
-proc ota::ring {kind x1 y1 x2 y2 width} {
-    tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]
-    tap $kind $x1 [expr {$y2 - $width}] $x2 $y2
-    tap $kind $x1 $y1 [expr {$x1 + $width}] $y2
-    tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
-}
 
 # A dummy finger has drain, gate and source on its gate strip, which runs on to a tap line at
 # y_tie; the row on the far side is closed onto the strip.

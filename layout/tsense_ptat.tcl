@@ -29,10 +29,8 @@ namespace eval ptat {
     }
 }
 
-proc ptat::rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
+source layout/shapes.tcl
+namespace eval ptat { namespace import ::shape::* }
 
 proc ptat::place {cell x y {orientation 0}} {
     set x [format %.3f $x]
@@ -56,20 +54,6 @@ proc ptat::pin {name number x width y_bottom y_top} {
 # via2 with both metals, on a strip of M2 or M3 already drawn
 proc ptat::via2 {x1 y1 x2 y2} {
     rect via2 $x1 $y1 $x2 $y2
-}
-
-# substrate tie on a shared Activ ring line of the kit npn13G2
-proc ptat::tie {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect psc [expr {$x1 + 0.17}] [expr {$middle - 0.1}] [expr {$x2 - 0.17}] [expr {$middle + 0.1}]
-        rect metal1 $x1 [expr {$middle - 0.18}] $x2 [expr {$middle + 0.18}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect psc [expr {$middle - 0.1}] [expr {$y1 + 0.17}] [expr {$middle + 0.1}] [expr {$y2 - 0.17}]
-        rect metal1 [expr {$middle - 0.18}] $y1 [expr {$middle + 0.18}] $y2
-    }
 }
 
 # A block of kit npn13G2 units on shared rings. Bases run on one Metal1 line per row to a Metal2
@@ -157,9 +141,6 @@ proc ptat::pmos_finger {w l vias} {
     return [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf 1 topc 1 botc 0 {*}$vias]
 }
 
-# Metal of a turned finger about its origin: the contact rows span contact_x across and lie
-# l/2 + 0.04 to l/2 + 0.34 above and below the origin; the gate's Metal2 strip spans gate_x.
-proc ptat::contact_x {w} { return [list [expr {-$w / 2.0 - 0.025}] [expr {$w / 2.0 - 0.165}]] }
 proc ptat::gate_x {w} { return [list [expr {$w / 2.0 - 0.02}] [expr {$w / 2.0 + 0.27}]] }
 
 # n-tap ring on Metal1, with diffusion and contacts inset from its outer edge
@@ -340,7 +321,7 @@ proc draw_tsense_ptat {} {
         [expr {$ring_x2 + 0.5}] [expr {$ring_y2 + 0.5}]
 
     # mirror row DUMMY MP2 MP1 MP3 DUMMY, cascodes under MP1 and MP2
-    lassign [ptat::contact_x 4] cx1 cx2
+    lassign [ptat::row_x 4] cx1 cx2
     lassign [ptat::gate_x 4] gx1 gx2
     set gxc [expr {($gx1 + $gx2) / 2.0}]
     set index 0

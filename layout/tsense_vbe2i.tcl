@@ -26,24 +26,12 @@ namespace eval vbe2i {
     variable npn10_pitch {22.45 6.21}
 }
 
+source layout/shapes.tcl
+namespace eval vbe2i { namespace import ::shape::* }
+
 proc vbe2i::size {device key} {
     variable sizes
     return [dict get $sizes $device $key]
-}
-
-proc vbe2i::rect {layer x1 y1 x2 y2} {
-    box values [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
-        [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# one cut with both metals padded to 0.4 um
-proc vbe2i::via {kind x y} {
-    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $kind]
-    foreach layer $layers {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # staggered stack from Metal1 up to Metal4, stepping right by 0.6 um a level
@@ -75,45 +63,9 @@ proc vbe2i::place {cell x y {orientation 0}} {
     getcell $cell $orientation child 0 0 parent [format %.3f $x] [format %.3f $y]
 }
 
-# A MOS finger turned by 90 degrees: length up the cell, drain row on top, source row at the
-# bottom, gate contact along the right side. These give its metal relative to the origin.
-proc vbe2i::row_x {w} { return [list [expr {-$w / 2.0 - 0.025}] [expr {$w / 2.0 - 0.165}]] }
 proc vbe2i::gate_x {w} { return [list [expr {$w / 2.0 + 0.02}] [expr {$w / 2.0 + 0.23}]] }
 proc vbe2i::gate_m2 {w} { return [list [expr {$w / 2.0 - 0.02}] [expr {$w / 2.0 + 0.27}]] }
 proc vbe2i::gate_centre {w} { return [expr {$w / 2.0 + 0.125}] }
-
-# straight tap line; thin or thick-oxide diffusion
-proc vbe2i::tap {kind x1 y1 x2 y2} {
-    set diff [dict get {p hvpsubdiff n hvnsubdiff ps psd} $kind]
-    set cont [dict get {p hvpsc n hvnsc ps psc} $kind]
-    set width [expr {min($x2 - $x1, $y2 - $y1)}]
-    set inset [expr {($width - 0.6) / 2.0}]
-    rect metal1 $x1 $y1 $x2 $y2
-    rect $diff [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    set inset [expr {$inset + 0.15}]
-    rect $cont [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-}
-
-proc vbe2i::ring {kind x1 y1 x2 y2 width} {
-    tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]
-    tap $kind $x1 [expr {$y2 - $width}] $x2 $y2
-    tap $kind $x1 $y1 [expr {$x1 + $width}] $y2
-    tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-# substrate tie on a shared Activ ring line of the kit npn13G2
-proc vbe2i::ring_tie {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect psc [expr {$x1 + 0.17}] [expr {$middle - 0.1}] [expr {$x2 - 0.17}] [expr {$middle + 0.1}]
-        rect metal1 $x1 [expr {$middle - 0.18}] $x2 [expr {$middle + 0.18}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect psc [expr {$middle - 0.1}] [expr {$y1 + 0.17}] [expr {$middle + 0.1}] [expr {$y2 - 0.17}]
-        rect metal1 [expr {$middle - 0.18}] $y1 [expr {$middle + 0.18}] $y2
-    }
-}
 
 # ties on every ring line of a block of npn units, and on both outer sides
 proc vbe2i::npn_ties {x0 y0 columns rows pitch_x pitch_y right} {
@@ -121,10 +73,10 @@ proc vbe2i::npn_ties {x0 y0 columns rows pitch_x pitch_y right} {
     set y_last [expr {$y0 + $pitch_y * ($rows - 1)}]
     for {set row 0} {$row <= $rows} {incr row} {
         set y [expr {$y0 + $pitch_y * $row - 2.88}]
-        ring_tie [expr {$x0 - 3.15}] [expr {$y - 0.25}] [expr {$x_last + $right}] [expr {$y + 0.25}]
+        tie [expr {$x0 - 3.15}] [expr {$y - 0.25}] [expr {$x_last + $right}] [expr {$y + 0.25}]
     }
     foreach x [list [expr {$x0 - 2.9}] [expr {$x_last + $right - 0.25}]] {
-        ring_tie [expr {$x - 0.25}] [expr {$y0 - 3.13}] [expr {$x + 0.25}] [expr {$y_last + 3.58}]
+        tie [expr {$x - 0.25}] [expr {$y0 - 3.13}] [expr {$x + 0.25}] [expr {$y_last + 3.58}]
     }
 }
 
