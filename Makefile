@@ -51,7 +51,7 @@ test: setup netlists layout
 signoff: netlists layout
 	signoff run signoff/tsense.toml
 
-transfer: setup netlists
+transfer: setup netlists layout
 	$(PYTHON) tools/transfer.py
 
 # the datasheet's curves, from the last signoff run

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, drawn from the folder of a `signoff run signoff/tsense.toml` (schematic)."""
+"""The datasheet's curves, drawn from the folder of a `signoff run signoff/tsense.toml` (core extracted)."""
 import argparse
 import sys
 from pathlib import Path
@@ -27,7 +27,7 @@ def transfer(run, out):
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("I_diff (uA)")
     upper.legend(fontsize=8)
-    upper.set_title("Transfer, TRIM open (bench tempco, signoff run, schematic)", fontsize=10)
+    upper.set_title("Transfer, TRIM open (bench tempco, signoff run, core extracted)", fontsize=10)
     lower.set_ylabel("error from own line (C)")
     lower.set_xlabel("temperature (C)")
     figure.tight_layout()
@@ -41,7 +41,7 @@ def wakeup(run, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, height_ratios=(2, 1))
     upper.plot(time[window], record["idiff"][window] * 1e6)
     upper.set_ylabel("I_diff (uA)")
-    upper.set_title("Wake-up at ss_cold, 3.0 V, -40 C (bench wakeup, signoff run, schematic)", fontsize=10)
+    upper.set_title("Wake-up at ss_cold, 3.0 V, -40 C (bench wakeup, signoff run, core extracted)", fontsize=10)
     lower.plot(time[window], record["v(en)"][window], label="EN")
     lower.plot(time[window], record["v(valid)"][window], label="VALID")
     lower.set_ylabel("V")

@@ -27,7 +27,7 @@ def main():
     temp, idiff = record["temp-sweep"], record["idiff"]
     slope, intercept = meas.line_fit(temp, idiff)
 
-    print("tsense transfer at tt, 3.3 V, TRIM open (schematic)")
+    print("tsense transfer at tt, 3.3 V, TRIM open (core extracted)")
     print(f"{'T (C)':>8} {'I_diff (uA)':>12} {'V(OUTP)-V(OUTN) (V)':>20} {'error (C)':>10}")
     for t, i in zip(temp, idiff):
         print(f"{t:8.1f} {i * 1e6:12.3f} {i * 20e3:20.4f} {(i - (slope * t + intercept)) / slope:10.3f}")
@@ -38,7 +38,7 @@ def main():
     upper.plot(temp, idiff * 1e6, "o-", markersize=3)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("I_diff (uA)")
-    upper.set_title("tsense transfer, tt, 3.3 V, schematic (bench tempco)")
+    upper.set_title("tsense transfer, tt, 3.3 V, core extracted (bench tempco)")
     lower.plot(temp, (idiff - (slope * temp + intercept)) / slope, "o-", markersize=3)
     lower.set_ylabel("error (C)")
     lower.set_xlabel("temperature (C)")
