@@ -22,6 +22,11 @@ Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
 * every node to ground (pA) lets the run through.
 .options rshunt=1e12
 
+* With the extracted core's self-heating npn13G2 units this run took 20 min at ff_hot on the
+* default sparse solver and under a minute on KLU, with the same figures. KLU is set here alone,
+* because it lost the operating point of bench loop and bench power at ss_cold.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -241,4 +241,5 @@ The schematic gives every npn13G2 selft=0, but the extracted netlist takes the k
 each of the core's 290 drawn units has its own thermal node. We keep self-heating on, since it is
 what the silicon does. With ngspice's default sparse solver bench wakeup then took about 20 minutes
 at ff_hot (7,459 accepted time points); the KLU solver gives the same figures in under a minute of
-analysis time, so both sensor configurations set it.
+analysis time. KLU set for every bench lost the operating point of bench loop and bench power at
+ss_cold (timestep too small), so only the wake-up deck sets it.
