@@ -19,11 +19,12 @@ tt, schematic) on two versions of tsense_ptat.
      - 45.3 to 56.5 °C
      - 2.11 °C
 
-Both runs were made before the power-down cell gained the parking switches of the NB and CS
-collectors; those devices change the order of the mismatch draws, so the CI run of this revision
-sees other samples. In that run one sample of the 40 (sample 3) has the OTA's tap 5.4 mV from VBE,
-beyond the 5 mV liveness rule, and prints no null; the other 39 give 1.69 °C. That stretch row is
-listed in signoff/pending.
+Both runs used the schematic core, before the power-down cell gained the parking switches of the
+NB and CS collectors. The CI run of this revision simulates the core extracted from its layout
+(same bench, same 40 seeds): every sample is live and prints its null, from 44.1 to 53.4 °C with a
+mean of 49.9 °C and a sigma of 2.06 °C, within the stretch row's 2.667 °C. The extracted netlist
+names and orders its devices differently, so its draws differ from the schematic runs sample by
+sample.
 
 The 1 : 8 run used a copy of the design with Q1 and Q8 cut to 1 and 8 units and the leakage-matching
 array cut in proportion to 2 devices; nothing else changed. With 25 : 200 units the sigma meets the

@@ -4,7 +4,7 @@ tsense is an on-die temperature sensor IP for an automotive smart-power chip on 
 at transistor level on sg13_hv devices. It subtracts a CTAT current from a PTAT current, nulled near
 50 °C, and multiplies the difference by ten, so its differential output current is zero at about
 50 °C and changes by about 118 nA/°C from -40 to 150 °C. It runs from one 3.0 to 3.6 V supply, wakes
-within 12 µs of EN (schematic), and draws under 20 nA when off, even at 150 °C. The datasheet is
+within 12 µs of EN (core extracted), and draws under 20 nA when off, even at 150 °C. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
@@ -25,44 +25,46 @@ within 12 µs of EN (schematic), and draws under 20 nA when off, even at 150 °C
 ```
 
 tsense_ctat is the OTA with tsense_vbe2i, tsense_core is tsense_ptat, tsense_ctat and tsense_bridge
-(the part to be drawn), and tsense is the core with tsense_startup and tsense_pd. The six leaf cells
+(the drawn part), and tsense is the core with tsense_startup and tsense_pd. The six leaf cells
 are xschem schematics in xschem/, generated from the device tables in xschem/draw.py; the three upper
 levels are hand-written SPICE in spice/.
 
 ## Results
 
-Figures are from the CI run of this revision (`.ci/run` on a clean clone). The sensor's rows
-(`signoff run signoff/tsense.toml`) still simulate the schematic core; the drawn core is judged on
-its own, extracted, by `signoff run signoff/tsense_core.toml`. "worst" is over the three corners:
-ss_cold (ss, 3.0 V, -40 °C, passives and bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V,
-150 °C, bcs).
+Figures are from the CI run of this revision (`.ci/run` on a clean clone). Every bench of the
+sensor (`signoff run signoff/tsense.toml`) simulates the core as drawn, extracted from its layout
+with its capacitance, together with the start-up and power-down cells as schematics ("core
+extracted" below; signoff's own table calls this "met on the schematic", since those two cells
+have no layout). "worst" is over the three corners: ss_cold (ss, 3.0 V, -40 °C, passives and
+bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 
 | row | limit | result | view |
 |---|---|---|---|
-| slope | 80 to 160 nA/°C, every corner | 105.7 to 131.1 nA/°C | schematic |
-| core slope (own row, tsense_core.toml) | 80 to 160 nA/°C, every corner | 106.0 to 131.3 nA/°C | extracted core |
-| null, untrimmed | 30 to 70 °C, every corner | 48.8 to 52.1 °C | schematic |
-| linearity | ≤ 3 °C, every corner | 0.56 °C worst | schematic |
-| CTAT loop phase margin | ≥ 55°, every corner, -40 to 150 °C, 3 codes | 62.6° worst | schematic |
-| wake-up | ≤ 20 µs at ss_cold | 9.6 µs | schematic |
-| function, whole circuit live and settled | ≤ 20 µs, every corner | 5.9 to 11.6 µs | schematic |
-| supply shift | ≤ 1.5 °C at tt | 0.31 °C | schematic |
-| enabled current | ≤ 120 µA at tt, 27 °C | 61 µA | schematic |
-| npn13G2 VCE, enabled / off and waking / supply ramps and dip (own row) | < 1.5 V | 0.77 / 1.12 / 1.20 V worst | schematic |
-| supply rejection, VDD to I_diff, 1 kHz to 10 MHz (own row) | ≤ 2 µA/V at tt | 1.70 µA/V | schematic |
-| PTAT start-up after supply ramps | ≥ 1 µA | 1.35 µA worst | schematic |
-| off current, stretch | ≤ 1 µA at 150 °C | 0.019 µA | schematic |
-| null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.02 °C | schematic |
-| trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | schematic |
-| crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.7 to 131.1 nA/°C, 47.2 to 53.6 °C, 0.56 °C, 62.4° | schematic |
+| slope | 80 to 160 nA/°C, every corner | 105.8 to 131.2 nA/°C | core extracted |
+| core slope (own row, tsense_core.toml) | 80 to 160 nA/°C, every corner | 106.0 to 131.3 nA/°C | extracted core alone |
+| null, untrimmed | 30 to 70 °C, every corner | 48.8 to 52.1 °C | core extracted |
+| linearity | ≤ 3 °C, every corner | 0.57 °C worst | core extracted |
+| CTAT loop phase margin | ≥ 55°, every corner, -40 to 150 °C, 3 codes | 60.9° worst | core extracted |
+| wake-up | ≤ 20 µs at ss_cold | 9.0 µs | core extracted |
+| function, whole circuit live and settled | ≤ 20 µs, every corner | 9.0 to 11.1 µs | core extracted |
+| supply shift | ≤ 1.5 °C at tt | 0.31 °C | core extracted |
+| enabled current | ≤ 120 µA at tt, 27 °C | 61 µA | core extracted |
+| npn13G2 VCE, enabled / off and waking / supply ramps and dip (own row) | ≤ 1.5 V | 0.77 / 1.12 / 1.21 V worst | core extracted |
+| supply rejection, VDD to I_diff, 1 kHz to 10 MHz (own row) | ≤ 2 µA/V at tt | 1.64 µA/V | core extracted |
+| PTAT start-up after supply ramps | ≥ 1 µA | 1.35 µA worst | core extracted |
+| off current, stretch | ≤ 1 µA at 150 °C | 0.019 µA | core extracted |
+| null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.06 °C | core extracted |
+| trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | core extracted |
+| crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.8 to 131.2 nA/°C, 47.2 to 53.6 °C, 0.57 °C, 60.7° | core extracted |
 | model agreement | ≤ 0.5 °C at tt | not built yet | pending |
 
 The drawn core passes the kit's DRC and matches its schematic in LVS (signoff/tsense_core.toml,
 doc/layout.rst). signoff/pending lists what is not met or not built: the Verilog-A model and its
-row, the bridge fault that needs it, the sensor's rows on the extracted core, and the hv MOS longer
-than the kit's PCell form allows. Three faults are planted and caught: the OTA's inputs swapped
-(ctat_pm), TRIM[0] and TRIM[2] exchanged in the tap tree (trim_step_low), and one outer Q8
-emitter on Q1's net in the layout (lvs).
+row, the bridge fault that needs it, an honest VALID (design-review fault D1), the power-down
+cell's pulls at the kit's least width (D5), and the hv MOS longer than the kit's PCell form allows.
+Three faults are planted and caught: the OTA's inputs swapped (ctat_pm), TRIM[0] and TRIM[2]
+exchanged in the tap tree (trim_step_low), each drawn in the schematic and the layout alike, and
+one outer Q8 emitter on Q1's net in the layout only (lvs).
 
 ## Set-up and use
 

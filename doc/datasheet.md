@@ -2,13 +2,14 @@
 
 tsense is an on-die temperature sensor for a smart-power chip on IHP SG13G2. It runs from the chip's
 3.0 to 3.6 V supply on sg13_hv devices and delivers a differential output current that is zero at
-about 50 °C and changes by about 118 nA/°C from -40 to 150 °C. The chip's supervisor enables it for
+about 50 °C and changes by about 117 nA/°C from -40 to 150 °C. The chip's supervisor enables it for
 short windows: it settles within 12 µs of EN and draws under 20 nA when off, even at 150 °C.
 
-Every figure on this page is from ngspice on the transistor schematics, with the kit's models at the
-named corner and estimated wire loads; the core is not drawn yet. The run is named beside each
-figure. "signoff run" is the `signoff run signoff/tsense.toml` that CI made on a clean clone of this
-revision.
+Every figure on this page is from ngspice with the kit's models at the named corner. The core
+(tsense_ptat, tsense_ota, tsense_vbe2i and tsense_bridge) is simulated as drawn, extracted from its
+layout with its capacitance, and the start-up and power-down cells as schematics with estimated
+wire loads ("core extracted"). The run is named beside each figure. "signoff run" is the
+`signoff run signoff/tsense.toml` that CI made on a clean clone of this revision.
 
 ## How it works
 
@@ -45,41 +46,44 @@ would read as the null temperature.
 
 ## Trim
 
-| TRIM[3:0] | null, tt (bench trim, signoff run) |
+| TRIM[3:0] | null, tt (bench trim, signoff run, core extracted) |
 |---|---|
-| 0000 | 61.3 °C |
-| 1000 (pins open) | 51.0 °C |
-| 1111 | 42.4 °C |
+| 0000 | 60.3 °C |
+| 1000 (pins open) | 50.0 °C |
+| 1111 | 41.5 °C |
 
-Each step moves the null by 1.20 to 1.33 °C in the same direction (bench trim at tt, signoff run).
+The three nulls were read here from the zero crossings in that run's records. Each step moves the
+null by 1.19 to 1.32 °C in the same direction (bench trim at tt, signoff run, core extracted).
 The range covers about ±4.5 sigma of the untrimmed null spread.
 
 ## Characteristics
 
+All figures are from the signoff run, core extracted.
+
 | parameter | condition | ss_cold | tt | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| slope | -40 to 150 °C, TRIM open | 106.1 | 117.8 | 131.6 nA/°C | 80 to 160 | bench tempco |
-| null | TRIM open | 53.1 | 51.0 | 49.8 °C | 30 to 70 | bench tempco |
-| deviation from line | -40 to 150 °C | 0.56 | 0.44 | 0.37 °C | ≤ 3 | bench tempco |
-| CTAT loop phase margin | codes 0000, 1000, 1111, -40 to 150 °C | 63.4 | 63.5 | 63.7° | ≥ 55 | bench loop |
-| CTAT loop gain at DC | same | 48.5 | 50.7 | 45.5 dB | ≥ 40 | bench loop |
-| wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 11.1 | 9.0 | 9.9 µs | ≤ 20 at ss_cold | bench wakeup |
-| VALID delay after EN | | 5.0 | 4.3 | 4.2 µs | | bench wakeup |
-| supply shift | 3.0 to 3.6 V | | 0.34 °C | | ≤ 1.5 at tt | bench supply |
-| enabled current | | 54 | 62 | 81 µA | ≤ 120 at tt | bench power |
+| slope | -40 to 150 °C, TRIM open | 105.8 | 117.5 | 131.2 nA/°C | 80 to 160 | bench tempco |
+| null | TRIM open | 52.1 | 50.0 | 48.8 °C | 30 to 70 | bench tempco |
+| deviation from line | -40 to 150 °C | 0.57 | 0.46 | 0.37 °C | ≤ 3 | bench tempco |
+| CTAT loop phase margin | codes 0000, 1000, 1111, -40 to 150 °C | 61.6 | 61.2 | 60.9° | ≥ 55 | bench loop |
+| CTAT loop gain at DC, least | same | 49.9 | 51.6 | 49.9 dB | ≥ 40 | bench loop |
+| wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 9.0 | 9.6 | 11.1 µs | ≤ 20 at ss_cold | bench wakeup |
+| VALID delay after EN | | 3.0 | 2.5 | 2.4 µs | | bench wakeup |
+| supply shift | 3.0 to 3.6 V | | 0.31 °C | | ≤ 1.5 at tt | bench supply |
+| supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.64 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
+| enabled current | | 53 | 61 | 80 µA | ≤ 120 at tt | bench power |
 | off current | 150 °C, pins driven or open | 0.010 | 0.013 | 0.019 µA | ≤ 1 (stretch) | bench power |
-| null spread | 40 mismatch samples, tt | | not measured (see below) | | ≤ 2.667 (stretch) | bench null |
+| null spread | 40 mismatch samples, tt | | sigma 2.06 °C | | ≤ 2.667 (stretch) | bench null |
 | PTAT current after supply ramp | 1 µs and 1 ms ramps, EN late | 1.35 | 1.92 | 3.18 µA | ≥ 1 | bench startup |
-| largest npn13G2 VCE | enabled, -40 to 150 °C | 0.77 | 0.76 | 0.76 V | < 1.5 | bench tempco |
-| largest npn13G2 VCE | off, waking and settled | 1.10 | 0.91 | 0.67 V | < 1.5 | bench wakeup |
-| OTA window margin, low / high | -40 to 150 °C | 0.18 / 0.94 | 0.55 / 0.58 | 0.91 / 0.23 V | | bench tempco |
-| bridge VDS - VDSAT, smallest | -40 to 150 °C | 0.115 | 0.117 | 0.120 V | | bench tempco |
+| largest npn13G2 VCE | enabled, -40 to 150 °C | 0.77 | 0.76 | 0.76 V | ≤ 1.5 | bench tempco |
+| largest npn13G2 VCE | off, waking and settled | 1.10 | 1.05 | 1.12 V | ≤ 1.5 | bench wakeup |
+| largest npn13G2 VCE | EN high, 1 µs and 1 ms supply ramps, dip to 1.2 V | 1.19 | 1.05 | 1.21 V | ≤ 1.5 | bench vce |
+| OTA window margin, low / high | -40 to 150 °C, bench loop | 0.19 / 0.98 | 0.57 / 0.62 | 0.93 / 0.27 V | 0.2 V aimed | bench loop |
+| bridge VDS - VDSAT, smallest | -40 to 150 °C | 0.122 | 0.125 | 0.128 V | 0.1 V aimed | bench tempco |
 
-In the null-spread run one of the 40 samples (sample 3) has the tap 5.4 mV from VBE, beyond the
-5 mV liveness rule, so that sample prints no null and the stretch row is not measured. The OTA's
-offset has a sigma of 1.7 mV in that run. The 39 other samples give a null sigma of 1.69 °C
-(computed here from the same run's records); an earlier run of the same OTA with other draws gave
-2.11 °C over 40 live samples (bench null, doc/mismatch.rst).
+The OTA output comes within 0.19 V of its floor at ss_cold in bench loop (0.23 V in bench tempco),
+just short of the 0.2 V that the design aims at; the loop gain there is still 49.9 dB. The
+crossings of the ranges are recorded in doc/crossings.rst.
 
 The corners are ss at 3.0 V and -40 °C with passives and bipolars at wcs (ss_cold), tt at 3.3 V and
 27 °C, and ff at 3.6 V and 150 °C with passives and bipolars at bcs (ff_hot). Benches that sweep
@@ -102,6 +106,5 @@ tester; the code is static.
 
 ## Not yet covered
 
-The core layout, its extraction and the Verilog-A model are not built yet, so the wake-up and slope
-rows, which the specification judges with the core extracted, are met on the schematic only. The
-list of open items is signoff/pending.
+The Verilog-A model and its agreement row are not built yet. VALID does not yet wait for the output
+to settle, nor fall on a supply dip. The list of open items is signoff/pending.
