@@ -5,9 +5,9 @@ The plan was reviewed before the first circuit, by working concrete cases throug
 corners. The table keeps each finding with its failing case, how bad it was, the fix now in the
 design, and the bench, row or test that covers it. Rows R1 to R9 are the first review; rows C1 and
 C2 come from a second reading of the plan and the specification. The figures in the failing cases
-are the reviews' arithmetic on the plan, not simulations; every other figure is from ngspice on the
-schematics, from the run it names ("CI run" is the `signoff run signoff/tsense.toml` of CI on this
-revision).
+are the reviews' arithmetic on the plan, not simulations; every other figure is from ngspice, from the run it names ("CI run" is the
+`signoff run signoff/tsense.toml` of CI on this revision, which simulates the core extracted from
+its layout with the start-up and power-down cells as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,7 @@ revision).
      - The NMOS reference nodes left out of the wake-up budget take 12 to 16 µs at ss_cold.
      - costs margin
      - Wake-up taken as the slowest chain; references kept to one unit each.
-     - Row wakeup at ss_cold on the schematic now; on the extracted core once it is drawn
-       (signoff/pending).
+     - Row wakeup at ss_cold, core extracted: 9.0 µs (CI run).
    * - C1
      - Parking the OTA output at VDD with the VBE and tap nodes at VSS turns both input PMOS on:
        current runs from the parked output through the pair into the parked mirror. The PMOS
@@ -113,8 +112,8 @@ revision).
      - blocks npn_vce
      - CC runs from the pass gate to VDD, so the gate follows a supply step as PG_C does.
      - Row npn_vce_supply (own, every corner, bench vce: 1 µs and 1 ms ramps with EN high and a
-       3.6 to 1.2 to 3.6 V dip): 1.17 V at ss_cold, 1.04 V at tt, 1.20 V at ff_hot (schematic,
-       single-corner runs). Row ctat_pm keeps 62.6° or more at the three corners.
+       3.6 to 1.2 to 3.6 V dip): 1.19 V at ss_cold, 1.05 V at tt, 1.21 V at ff_hot (CI run, core
+       extracted). Row ctat_pm keeps 60.9° or more at the three corners.
    * - D3
      - At the passives-against-transistors crossings the OTA sat at its window edge and the loop gain
        fell to 33 to 37 dB, below the loop bench's 40 dB.
@@ -122,20 +121,21 @@ revision).
      - OTA load 40/24 µm near weak inversion with an I_P/2 tail, pass PMOS 8.5/8 µm; the pass gate is
        pulled down by one I_P during wake-up (power-down cell) to win back the slew time.
      - signoff/tsense_crossings.toml (six crossings, slope, null, linearity and phase margin rows,
-       run by CI); loop gain 42.2 and 42.6 dB at the two passives crossings (schematic). The 0.2 V
-       window aim is missed there (0.057 V floor, 0.14 V ceiling, doc/crossings.rst).
+       run by CI, core extracted); loop gain 42.2 and 42.9 dB at the two passives crossings
+       (``make crossings``). The 0.2 V window aim is missed there (0.057 V floor, 0.14 V ceiling,
+       doc/crossings.rst).
    * - D4
      - 50 mV of supply ripple moved the reading by up to 21 °C peak to peak; VDD to I_diff peaked at
        37 µA/V near 220 kHz.
      - misleads every reading
      - The same capacitor return as D2.
-     - Row supply_rejection (own, tt, bench psrr, at most 2 µA/V): 1.71 µA/V at 126 kHz; row
-       supply_ripple_agreement (transient at 100 kHz against AC). Schematic, single-corner runs.
+     - Row supply_rejection (own, tt, bench psrr, at most 2 µA/V): 1.64 µA/V at 126 kHz; row
+       supply_ripple_agreement (transient at 100 kHz against AC). CI run, core extracted.
    * - D5
      - R_CTAT's bottom segment was 1047 µm, beyond the rppd PCell's 1 mm; the core's hv MOS are
        longer than the PCell form's 10 µm.
      - blocks the layout
      - R_CTAT below tap 0 is eleven 95.55 µm segments. The long MOS are kept (series stacks cost
-       the loop its margin) and listed in signoff/pending (long_hv_mos). tsense_pd's pulls are
-       the next step.
+       the loop its margin) and listed in signoff/pending (long_hv_mos). tsense_pd's pulls, still
+       0.15 µm wide, are listed in signoff/pending (pd_pulls_d5).
      - signoff/tsense_core.toml: the drawn core passes the kit's DRC and matches in LVS.
