@@ -243,3 +243,32 @@ what the silicon does. With ngspice's default sparse solver bench wakeup then to
 at ff_hot (7,459 accepted time points); the KLU solver gives the same figures in under a minute of
 analysis time. KLU set for every bench lost the operating point of bench loop and bench power at
 ss_cold (timestep too small), so only the wake-up deck sets it.
+
+Forcing the top of R_CTAT lost the operating point
+--------------------------------------------------
+
+The first resistor run of bench model held RTOP, the top of R_CTAT, at 0.3 and 0.7 V from a
+source with the pass PMOS off, and read R_CTAT from the two currents. The DC sweeps left the live
+state on their way up in temperature: from -30 °C on, 6 to 9 µA flowed through the source besides
+the resistor's 1 to 2.3 µA, and gmin and source stepping failed at several points (scratch run at
+tt, extracted core). An operating point at the same temperature from scratch was correct, so the
+forced node, not the core, was the problem. The resistor runs now keep the CTAT loop closed and
+force the diode node instead (0.5 and 0.6 V through 1 Ω), so the loop itself puts those voltages
+on the tap. R_CTAT is the change of tap voltage over the change of I_C, and the leakage on RTOP is
+what I_C carries besides V_TAP / R_CTAT. The core run's own I_C agrees with this prediction within
+4 ppm point by point (scratch run at tt) and within 258 ppm through the fitted curves (bench model
+at tt).
+
+The model missed the sensor by 0.38 °C at the hot end
+-----------------------------------------------------
+
+With block runs of the core alone, the model's reading differed from the transistors' by 0.31 °C
+at tt and 0.38 °C at ss_cold, both at 130 °C, and by 0.04 °C at ff_hot (bench model, first cut).
+The model matched its own block runs within 7 nA of I_diff, so the difference was in the runs
+themselves: the sensor's I_P was 0.04 % (at -40 °C) to 0.14 % (at 145 °C) below the core run's.
+Attaching the start-up cell to the core run brought it within 52 ppm. Its four sensing npn13G2
+units (QS) mirror Q1 and would carry 4/25 of I_P, but the pull-up of DET gives them about 40 nA,
+so they sit saturated (VCE 11 mV at tt) and draw base current from VB. Q1 then carries less and
+ΔVBE falls. The core run now keeps the start-up cell attached as the sensor connects it, and
+error_c at tt is 0.060 °C. The load itself stays in the design: it lowers the output by about
+19 nA at 50 °C and 37 nA at 145 °C at tt, well inside every row.

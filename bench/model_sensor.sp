@@ -1,0 +1,29 @@
+tsense model against the transistors: the bench of tempco, EN high, TRIM pins open
+.include "${header}"
+${cells}
+
+VDD vdd 0 {vdd}
+VENS ens 0 {vdd}
+REN ens en 1k
+
+* 10 kOhm to 1.2 V in parallel with 10 pF on each output, a logic input on VALID
+VLOAD vl 0 1.2
+RLP outp vl 10k
+CLP outp vl 10p
+RLN outn vl 10k
+CLN outn vl 10p
+CVALID valid 0 0.5p
+
+${sensor}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(valid) ${saves}
+dc temp -40 150 5
+let idiff = (v(outp) - v(outn)) / 20e3
+${lets}
+wrdata ${data} idiff v(valid) ${vectors}
+.endc
+.end

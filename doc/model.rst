@@ -1,0 +1,192 @@
+Verilog-A model
+===============
+
+model/tsense.va is the whole sensor as one module with the sensor's pins (VDD, VSS, EN, TRIM3 to
+TRIM0, OUTP, OUTN, VALID). OpenVAF compiles it (``make model``) to build/model/tsense.osdi, which
+signoff/tsense.toml loads through ``[spice] osdi``. In ngspice it is an N instance with a .model
+card that names the module::
+
+    Ndut vdd 0 en t3 t2 t1 t0 outp outn valid tsense_model
+    .model tsense_model tsense r_ptat=28092.8 ...
+
+The module's defaults are the fit at tt. Bench model fits the parameters again at every corner
+from block runs of that corner and writes them on the card (model_card.spice in the run folder).
+
+Equations
+---------
+
+With T the simulator's temperature, V_T = kT/q and dT = T - T_ref (T_ref = 50 °C):
+
+.. code-block:: text
+
+   R_PTAT(T)   = r_ptat (1 + r_ptat_tc1 dT + r_ptat_tc2 dT^2)
+   L(T)        = (T / T_leak)^3 exp(vg_leak / V_T(T_leak) - vg_leak / V_T)
+   I_P         = V_T ln 8 / R_PTAT(T) + i_leak_ptat L(T)
+   VBE(T)      = vg0 - (vg0 - vbe0) T / T_ref - eta V_T ln(T / T_ref) + V_T ln(I_P / (V_T ln 8 / R_PTAT))
+   V_TAP       = VBE + vos0 + vos1 dT + vos2 dT^2
+   R_CTAT(c,T) = r_ctat (1 + r_ctat_step (c - 8)) (1 + r_ctat_tc1 dT + r_ctat_tc2 dT^2)
+   I_C         = V_TAP / R_CTAT(code, T) + i_leak_ctat L(T)
+
+   out of OUTP = gain_outp_ptat I_P - gain_outp_ctat I_C - g_outp (V(OUTP) - 1.2 V)
+   out of OUTN = gain_outn_ctat I_C - gain_outn_ptat I_P - g_outn (V(OUTN) - 1.2 V)
+
+L(T) is the collector-substrate leakage of npn13G2, normalised to 150 °C. It matters only above
+about 110 °C, where it adds about 0.2 µA to each branch at 150 °C. The core cancels most of it,
+since the fifty QL devices put the same leakage on the CTAT side as Q8 and Q1 put on the PTAT side.
+The PTAT leakage also raises the bias of the CTAT diode, which the last term of VBE(T) carries.
+R_PTAT is the effective resistance that gives the PTAT cell's current with (kT/q) ln 8, so it
+also holds the departure of ΔVBE from (kT/q) ln 8 (1 % at -40 °C to 3 % at 100 °C). V_TAP differs
+from VBE by the OTA's systematic offset, 0.1 to 1.0 mV from -40 to 150 °C, which is 0.3 °C of
+reading at the hot end, so the model keeps it.
+
+EN and the TRIM pins switch at VDD/2 through smooth steps, and their weak pulls (40 nA) hold EN low
+and an open TRIM at 1000. The core's currents follow EN through a first-order lag whose time
+constant is a fifth of the wake-up time, so that after t_wake the output is within e^-5 of its final
+value (under 100 nA for the largest output). VALID has a lag of its own, which starts once the
+core's lag is past half way and VDD is above 2.9 V, so that VALID rises about t_valid after EN
+(4.1 µs for the default 4.3 µs), and it falls within 20 ns when EN falls or the supply drops. The
+wake-up state and VALID are internal nodes with ddt only, because OpenVAF compiles cross, timer,
+transition and absdelay but gets them wrong. The EN Schmitt trigger's hysteresis, the supply
+dependence of the output and every mismatch are not modelled.
+
+Parameters
+----------
+
+Values are from bench model at tt (``signoff sim signoff/tsense.toml model --corner tt``, the
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - tt
+     - block run
+   * - r_ptat, r_ptat_tc1, r_ptat_tc2
+     - Ω, 1/K, 1/K²
+     - 28093, 4.22e-5, 3.87e-7
+     - core run, unit copy of I_P
+   * - i_leak_ptat
+     - A
+     - 199.7e-9
+     - core run, unit copy of I_P
+   * - vg0, vbe0, eta
+     - V, V, 1
+     - 0.9773, 0.59386, 3.343
+     - core run, V(VBE)
+   * - vos0, vos1, vos2
+     - V, V/K, V/K²
+     - 4.59e-4, 5.03e-6, 1.29e-8
+     - core run, V(TAP) - V(VBE)
+   * - r_ctat, r_ctat_tc1, r_ctat_tc2
+     - Ω, 1/K, 1/K²
+     - 288320, 1.839e-4, 4.20e-7
+     - resistor runs over temperature, code 1000
+   * - i_leak_ctat, vg_leak
+     - A, V
+     - 183.7e-9, 1.088
+     - resistor runs over temperature, code 1000
+   * - r_ctat_step
+     - 1
+     - 7.132e-3
+     - resistor runs at every code, at the corner's temperature
+   * - gain_outp_ptat, gain_outn_ctat
+     - 1
+     - 9.99996, 9.99996
+     - bridge runs, sources alone
+   * - gain_outp_ctat, gain_outn_ptat
+     - 1
+     - 10.0002, 10.0002
+     - bridge runs, sources less sinks
+   * - g_outp, g_outn
+     - S
+     - 1.01e-9, 1.01e-9
+     - bridge runs, outputs at 1.2 and 1.3 V
+   * - t_wake, t_valid
+     - s
+     - 5.9e-6, 4.3e-6
+     - not fitted: bench wakeup at tt and the datasheet
+   * - i_dd_bias
+     - A
+     - 20e-6
+     - not fitted: bench power's 61 µA at tt less the bridge's outputs
+
+Block runs
+----------
+
+Bench model is a command bench (bench/model.py) that lists tsense_core, tsense_startup and
+tsense_pd in its ``cell`` key. $SIGNOFF_NETLIST then holds the core as extracted from its layout,
+flat with its capacitances, and the two other cells as schematics. We run every block inside the
+extracted core, driven from bench sources, and never take a figure from the whole circuit's
+transfer for the fit.
+
+* Core run (bench/model_core.sp). The core is enabled as the power-down cell leaves it, with the
+  start-up cell attached as in the sensor, OUTP and OUTN held at 1.2 V and code 1000, and swept
+  from -40 to 150 °C. Unit PMOS copies of the two masters give I_P and I_C, and V(VBE) and V(TAP)
+  are read directly. It prints nothing unless V(R_PTAT) is within 15 % of (kT/q) ln 8, the tap is
+  within 5 mV of VBE and the OTA output is inside its window.
+* Resistor runs (same deck). The diode node is forced to 0.5 and then 0.6 V through 1 Ω, so the
+  loop puts those voltages on the tap. R_CTAT below the tap is the change of tap voltage over the
+  change of I_C, and what I_C carries beyond V_TAP / R_CTAT is the leakage on RTOP. This is done
+  over temperature at code 1000 and at the corner's own temperature for all sixteen codes.
+* Bridge runs (bench/model_bridge.sp). The PTAT pair is held off and the pass PMOS off, so the two
+  masters are plain diodes. They are joined and carry 2 µA each from the bench. OUTP and OUTN are
+  held at 1.2 V (sources less sinks), at 1.3 V (output conductance), and at 1.2 V with the NMOS
+  references at VSS (sources alone). Because both inputs carry the same current, this run does not
+  depend on which master feeds which side of the bridge.
+
+The start-up cell is part of the core run because its four sensing npn units saturate once the
+core runs and draw base current from VB, which lowers I_P by 0.04 % at -40 °C and 0.14 % at the
+hot end (see the design notes).
+
+Reading and agreement
+---------------------
+
+Both the model and the transistors are read the same way, as the datasheet's user would:
+
+    T_read = 50 °C + I_diff / (118 nA/°C),  I_diff = (V(OUTP) - V(OUTN)) / 20 kΩ
+
+with 118 nA/°C the datasheet's nominal slope. The last step of bench model runs the sensor top of
+spice/tsense.spice (extracted core, start-up and power-down schematics) and the compiled model on
+the same bench as tempco: EN high through 1 kΩ, TRIM pins open, each output into 10 kΩ to 1.2 V in
+parallel with 10 pF, -40 to 150 °C in 5 °C steps. The transistor run must pass tempco's liveness
+rules and both must hold VALID high. error_c is the largest difference of the two readings, and
+the model_agree row holds it to 0.5 °C at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - error_c
+     - at
+     - slope, model / transistors
+     - run
+   * - tt
+     - 0.060 °C
+     - 150 °C
+     - 117.48 / 117.47 nA/°C
+     - ``signoff sim signoff/tsense.toml model --corner tt``
+   * - ss_cold
+     - 0.052 °C
+     - 150 °C
+     - 105.81 / 105.80 nA/°C
+     - ``signoff sim signoff/tsense.toml model --corner ss_cold``
+   * - ff_hot
+     - 0.050 °C
+     - 150 °C
+     - 131.19 / 131.17 nA/°C
+     - ``signoff sim signoff/tsense.toml model --corner ff_hot``
+
+Every figure in this table is the compiled model against the transistor circuit with the core
+extracted from its layout and the start-up and power-down cells as schematics, each from one run
+of this revision (about three minutes a corner on a loaded machine). Mismatch, the crossings, the
+supply range and the wake-up transient were not compared. The fit residuals of the same runs are
+printed with error_c. At tt, I_P fits within 172 ppm, VBE
+within 0.11 mV, R_CTAT within 60 ppm and the leakage within 0.37 nA. The core run's own I_C agrees
+with the one that the resistor runs predict within 258 ppm.
+
+The planted fault bridge_swap feeds the bridge's PTAT side from PG_C and its CTAT side from PG_P
+in tsense_core, in the schematic and in the layout script, so LVS still matches. The transistors'
+slope then turns to -117.49 nA/°C while the model keeps +117.49 nA/°C, and error_c is 200.2 °C at
+tt (the same command in a patched copy, after ``signoff extract``), so model_agree fails with a
+figure.

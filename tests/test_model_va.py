@@ -1,0 +1,84 @@
+"""The compiled Verilog-A model in ngspice against its own equations, with round parameters."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import constants
+
+from meas import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "tsense.osdi"
+CARD = {
+    "r_ptat": 28e3, "r_ptat_tc1": 0, "r_ptat_tc2": 0, "i_leak_ptat": 0,
+    "vg0": 1.2, "vbe0": 0.6, "eta": 3, "vos0": 0, "vos1": 0, "vos2": 0,
+    "r_ctat": 288e3, "r_ctat_tc1": 0, "r_ctat_tc2": 0, "r_ctat_step": 0.007, "i_leak_ctat": 0,
+    "gain_outp_ptat": 10, "gain_outp_ctat": 10, "gain_outn_ctat": 10, "gain_outn_ptat": 10,
+    "g_outp": 0, "g_outn": 0,
+}
+TEMPS = (-40.0, 55.0, 150.0)
+
+pytestmark = pytest.mark.skipif(not OSDI.is_file() or shutil.which("ngspice") is None,
+                                reason="needs `make model` and ngspice")
+
+
+def expected_idiff(temp_c, code):
+    kelvin = temp_c + constants.zero_Celsius
+    vt = constants.k * kelvin / constants.e
+    i_p = vt * math.log(8) / CARD["r_ptat"]
+    x = kelvin / 323.15
+    vbe = CARD["vg0"] - (CARD["vg0"] - CARD["vbe0"]) * x - CARD["eta"] * vt * math.log(x)
+    i_c = vbe / (CARD["r_ctat"] * (1 + CARD["r_ctat_step"] * (code - 8)))
+    return 10 * (i_p - i_c)
+
+
+def run(tmp_path, en, trim_lines):
+    card = " ".join(f"{name}={value:g}" for name, value in CARD.items())
+    deck = f"""tsense model test
+VDD vdd 0 3.3
+VEN en 0 {en}
+{trim_lines}
+N1 vdd 0 en t3 t2 t1 t0 outp outn valid tsense_card
+.model tsense_card tsense {card}
+VLOAD vl 0 1.2
+RLP outp vl 10k
+RLN outn vl 10k
+.control
+pre_osdi {OSDI}
+set wr_singlescale
+set wr_vecnames
+dc temp -40 150 95
+let idiff = (v(outp) - v(outn)) / 20e3
+wrdata out.dat idiff v(valid)
+.endc
+.end
+"""
+    (tmp_path / "test.sp").write_text(deck, encoding="ascii")
+    subprocess.run(["ngspice", "-b", "test.sp"], cwd=tmp_path, check=True, capture_output=True)
+    return read_wrdata(tmp_path / "out.dat")
+
+
+def test_open_trim_pins_read_1000_and_outputs_follow_the_equations(tmp_path):
+    record = run(tmp_path, 3.3, "")
+    assert list(record["temp-sweep"]) == list(TEMPS)
+    for temp, idiff in zip(TEMPS, record["idiff"]):
+        assert idiff == pytest.approx(expected_idiff(temp, 8), rel=1e-4, abs=1e-10)
+    assert record["idiff"][0] < 0 < record["idiff"][-1]
+    assert np.all(record["v(valid)"] > 3.2)
+
+
+def test_driven_code_moves_r_ctat(tmp_path):
+    lines = "\n".join(f"VT{bit} t{bit} 0 3.3" for bit in range(4))
+    record = run(tmp_path, 3.3, lines)
+    for temp, idiff in zip(TEMPS, record["idiff"]):
+        assert idiff == pytest.approx(expected_idiff(temp, 15), rel=1e-4, abs=1e-10)
+
+
+def test_disabled_model_is_off_with_valid_low(tmp_path):
+    record = run(tmp_path, 0, "")
+    assert np.all(np.abs(record["idiff"]) < 1e-12)
+    assert np.all(record["v(valid)"] < 0.1)
