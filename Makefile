@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := tsense_ptat tsense_bridge tsense_ota tsense_vbe2i
 
-.PHONY: all setup netlists schematics layout model test signoff transfer crossings plots clean
+.PHONY: all setup netlists schematics layout model test signoff transfer crossings plots records records-doc clean
 
 all: netlists layout model
 
@@ -68,6 +68,22 @@ plots: setup
 # outside CI: the shortest benches at the crossings of the ranges
 crossings: setup netlists layout
 	bash tools/crossings.sh
+
+# outside CI: records on the model (doc/records.rst). A failed run does not stop make here,
+# because tools/records.py writes it into the record and then exits non-zero.
+records: setup netlists layout model
+	@mkdir -p build/records
+	-/usr/bin/time -f %e -o build/records/corners.time signoff sim signoff/tsense.toml model \
+	  --corner tt,ss_cold,ff_hot -j 3 --out build/records/corners > build/records/corners.log 2>&1
+	-/usr/bin/time -f %e -o build/records/samples.time signoff sim records/tsense_records.toml fit \
+	  --corner tt --samples 40 -j 4 --out build/records/samples > build/records/samples.log 2>&1
+	-/usr/bin/time -f %e -o build/records/null_check.time signoff sim signoff/tsense.toml null \
+	  --samples 4 -j 4 --out build/records/null_check > build/records/null_check.log 2>&1
+	$(PYTHON) tools/records.py
+
+# the record's tables and plot again from the runs already in build/records
+records-doc: setup
+	$(PYTHON) tools/records.py
 
 clean:
 	rm -rf build

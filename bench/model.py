@@ -23,6 +23,7 @@ IREF = 2e-6
 OUTPUT_STEP = 0.1
 SWEEP = np.arange(-40.0, 151.0, 5.0)
 COARSE_SWEEP = np.arange(-40.0, 151.0, 10.0)
+FIT_ONLY = "--fit-only"
 
 FATAL = re.compile(r"^\s*error|simulation\(s\) aborted|doanalyses|timestep too small|cannot open",
                    re.IGNORECASE | re.MULTILINE)
@@ -245,6 +246,12 @@ def main():
         print(f"parameter {name} {value:.6g}")
     for code, value in zip(CODES, per_code):
         print(f"r_ctat code {code:2d}: {value:.6g} Ohm")
+
+    # fit only: the records outside CI (records/tsense_records.toml) take the card and stop here
+    if FIT_ONLY in sys.argv[1:]:
+        (folder / "model_card.spice").write_text(card, encoding="ascii")
+        meas.figures(residuals.items())
+        return
 
     circuit, model = sensor_runs(folder, header, netlist, run, card)
     temp = circuit["temp-sweep"]
