@@ -31,6 +31,6 @@ Checks
 
 signoff/tsense_core.toml runs the kit's DRC deck (zero errors, LU.b and the wide-line rules
 included), LVS against build/core/tsense_core.spice (the four cells' schematics gathered by make),
-and the core bench on the extracted netlist at tt, ss_cold and ff_hot. The drawn core is 1.16e5 µm²
-(the deck's area figure). The planted fault layout_emitter puts one outer Q8 unit's emitter on VSS
+and the core bench on the extracted netlist at tt, ss_cold and ff_hot. The drawn core is 1.18e5 µm²
+(the deck's area figure, CI run). The planted fault layout_emitter puts one outer Q8 unit's emitter on VSS
 and must fail LVS.

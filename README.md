@@ -56,20 +56,21 @@ bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 | null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.06 °C | core extracted |
 | trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | core extracted |
 | crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.8 to 131.2 nA/°C, 47.2 to 53.6 °C, 0.57 °C, 60.7° | core extracted |
-| model agreement | ≤ 0.5 °C at tt | not built yet | pending |
+| model agreement (Verilog-A model against the transistors) | ≤ 0.5 °C at tt | 0.060 °C (0.052 at ss_cold, 0.050 at ff_hot, single-corner runs) | model against core extracted |
 
 The drawn core passes the kit's DRC and matches its schematic in LVS (signoff/tsense_core.toml,
-doc/layout.rst). signoff/pending lists what is not met or not built: the Verilog-A model and its
-row, the bridge fault that needs it, an honest VALID (design-review fault D1), the power-down
-cell's pulls at the kit's least width (D5), and the hv MOS longer than the kit's PCell form allows.
-Three faults are planted and caught: the OTA's inputs swapped (ctat_pm), TRIM[0] and TRIM[2]
-exchanged in the tap tree (trim_step_low), each drawn in the schematic and the layout alike, and
-one outer Q8 emitter on Q1's net in the layout only (lvs).
+doc/layout.rst). signoff/pending lists what is not met or not built: an honest VALID (design-review fault D1), the
+power-down cell's pulls at the kit's least width (D5), and the hv MOS longer than the kit's PCell
+form allows. Four faults are planted and caught: the bridge's PTAT side fed from PG_C and its CTAT
+side from PG_P (model_agree, since the model fitted from block runs keeps its sign), the OTA's
+inputs swapped (ctat_pm), TRIM[0] and TRIM[2] exchanged in the tap tree (trim_step_low), each drawn
+in the schematic and the layout alike, and one outer Q8 emitter on Q1's net in the layout only
+(lvs).
 
 ## Set-up and use
 
-On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem and `signoff`
-installed, each of these commands does its own set-up (Python packages from requirements.txt, leaf
+On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, OpenVAF and
+`signoff` installed, each of these commands does its own set-up (Python packages from requirements.txt, leaf
 netlists from the schematics):
 
     make transfer      # the sensor's main job: the tt transfer curve, printed, and plotted to build/transfer.png
@@ -79,8 +80,12 @@ netlists from the schematics):
 every row of the specification; only a last line of `SIGNOFF PASS` is signed off. CI (`.ci/run`) runs
 `make test`, then `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
-Other targets: `make layout` draws the core into build/layout/tsense_core.gds (Magic, the scripts in layout/); `make plots` redraws the datasheet curves from the last `signoff run`, and `make
-crossings` runs the shortest benches at the crossings of the ranges (doc/crossings.rst).
+Other targets: `make layout` draws the core into build/layout/tsense_core.gds (Magic, the scripts
+in layout/); `make model` compiles the Verilog-A model into build/model/tsense.osdi (OpenVAF);
+`make plots` redraws the datasheet curves from the last `signoff run`; `make crossings` runs the
+shortest benches at the crossings of the ranges (doc/crossings.rst); `make records` makes the long
+records on the model (about 25 minutes, doc/records.rst) and `make records-doc` rewrites that page
+from the runs already made.
 
 ## Files
 
@@ -89,8 +94,11 @@ crossings` runs the shortest benches at the crossings of the ranges (doc/crossin
 | xschem/ | leaf schematics and draw.py, their generator |
 | spice/ | tsense_ctat, tsense_core, tsense |
 | bench/ | ngspice decks and their Python post scripts |
-| meas/ | measurements: fits, settling, loop gain, liveness rules |
+| meas/ | measurements: fits, settling, loop gain, liveness rules, the model's parameter fit |
+| model/ | tsense.va, the Verilog-A model |
+| layout/ | Magic Tcl scripts of the drawn core |
+| records/ | the configuration of the long records, kept out of CI |
 | signoff/ | tsense.toml, the locked limits copy, pending |
 | tests/ | pytest, tests/cases (our inputs), tests/faults (planted bugs) |
-| tools/ | transfer, plots and crossing runs |
-| doc/ | datasheet, design review, design notes, mismatch and crossing records, plots |
+| tools/ | transfer, plots, crossing runs and long records |
+| doc/ | datasheet, model, layout, design review, design notes, mismatch, crossing and long records, plots |

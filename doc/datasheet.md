@@ -44,7 +44,29 @@ from 125 to 150 °C, where this leakage matters, are extrapolated.
 I_diff counts only while VALID is high. A dead or disabled sensor also gives I_diff = 0, which
 would read as the null temperature.
 
+## Reading it
+
+Drive EN and TRIM from VDD-level logic. The output is read as a temperature with
+
+    T = 50 °C + I_diff / (118 nA/°C)
+
+which is the nominal conversion that the model and the records use. After the one-point trim
+below, this reads within 0.9 °C at tt, and within 3.4 °C for the worst of 40 mismatch samples at
+tt. The slope moves by about ±10 % over process and supply, which is up to 12 °C at the ends of
+the range at ss_cold and ff_hot (records on the model, doc/records.rst).
+A user who needs better should read with each part's own slope, taken at a second test
+temperature: the records then give 0.5 °C at tt, 1.1 °C at ss_cold and 0.4 °C at ff_hot.
+
+After EN rises, wait for VALID and then for the wake-up time before reading the outputs. VALID
+rises a few microseconds before the output has settled to 100 nA, and while the start-up kick runs
+the outputs swing far beyond their range (I_diff up to about 60 µA at ss_cold, as the wake-up
+curve shows). VALID does not fall on a supply dip, so a reading taken after a dip below 3.0 V must
+wait the wake-up time again.
+
 ## Trim
+
+The null is trimmed once, on the tester, at 50 °C: the code is the one whose reading is closest to
+50 °C, and it is then driven statically on TRIM[3:0]. Open pins read 1000, the untrimmed default.
 
 | TRIM[3:0] | null, tt (bench trim, signoff run, core extracted) |
 |---|---|
@@ -54,7 +76,11 @@ would read as the null temperature.
 
 The three nulls were read here from the zero crossings in that run's records. Each step moves the
 null by 1.19 to 1.32 °C in the same direction (bench trim at tt, signoff run, core extracted).
-The range covers about ±4.5 sigma of the untrimmed null spread.
+The range of ±9.4 °C covers about ±4.5 sigma of the untrimmed null spread. On the model, the
+corners take codes 1000 (tt), 1010 (ss_cold) and 0111 (ff_hot), and 40 mismatch samples at tt take
+codes 0101 to 1100, with a null sigma of 1.87 °C before trim and 0.38 °C after (records on the
+model, each sample's card fitted from block runs of the extracted core with that sample's
+mismatch).
 
 ## Characteristics
 
@@ -73,6 +99,7 @@ All figures are from the signoff run, core extracted.
 | supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.64 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
 | enabled current | | 53 | 61 | 80 µA | ≤ 120 at tt | bench power |
 | off current | 150 °C, pins driven or open | 0.010 | 0.013 | 0.019 µA | ≤ 1 (stretch) | bench power |
+| model agreement, reading | -40 to 150 °C, model against transistors | 0.05 | 0.06 | 0.05 °C | ≤ 0.5 at tt | bench model |
 | null spread | 40 mismatch samples, tt | | sigma 2.06 °C | | ≤ 2.667 (stretch) | bench null |
 | PTAT current after supply ramp | 1 µs and 1 ms ramps, EN late | 1.35 | 1.92 | 3.18 µA | ≥ 1 | bench startup |
 | largest npn13G2 VCE | enabled, -40 to 150 °C | 0.77 | 0.76 | 0.76 V | ≤ 1.5 | bench tempco |
@@ -89,22 +116,43 @@ The corners are ss at 3.0 V and -40 °C with passives and bipolars at wcs (ss_co
 27 °C, and ff at 3.6 V and 150 °C with passives and bipolars at bcs (ff_hot). Benches that sweep
 temperature sweep it at every corner; the rest run at the corner's own temperature.
 
+## Model
+
+model/tsense.va is a Verilog-A model of the whole sensor with the same pins, compiled by OpenVAF
+(`make model`). Its parameters are fitted at each corner from block runs of the extracted core
+(the PTAT cell's current, the CTAT diode's VBE, R_CTAT at every code, the bridge's gains and output
+conductance), never from the whole circuit's transfer. Over -40 to 150 °C its reading agrees with
+the transistors within 0.060 °C at tt, 0.052 °C at ss_cold and 0.050 °C at ff_hot (bench model).
+The wake-up and VALID timing, the supply dependence, the EN hysteresis and mismatch are not
+fitted. doc/model.rst gives the equations and the parameter table.
+
 ## Curves
 
-![transfer at three corners](tsense_transfer.png)
+![transfer at three corners and its error from each corner's line](tsense_transfer.png)
 
-![wake-up at ss_cold](tsense_wakeup.png)
+![wake-up at ss_cold with VALID](tsense_wakeup.png)
 
-## Using it
+![CTAT loop gain and phase](tsense_loop.png)
 
-Drive EN and TRIM from VDD-level logic. After EN rises, wait for VALID and then for the wake-up time
-before reading the outputs. VALID rises a few microseconds before the output has settled to 100 nA,
-and while the start-up kick runs the outputs swing far beyond their range (I_diff up to about 60 µA
-at ss_cold, as the wake-up curve shows).
-Leave TRIM open for the untrimmed default, or drive the code that puts the null at 50 °C on the
-tester; the code is static.
+![null against trim code](tsense_trim.png)
 
-## Not yet covered
+![supply to output](tsense_psrr.png)
 
-The Verilog-A model and its agreement row are not built yet. VALID does not yet wait for the output
-to settle, nor fall on a supply dip. The list of open items is signoff/pending.
+![reading error after a one-point trim, on the model](tsense_records.png)
+
+## Layout
+
+The core is drawn in Magic (layout/, doc/layout.rst): a 15 × 15 common-centroid npn13G2 array for
+Q1:Q8, the CTAT diode and leakage devices beside it, the mirrors and the bridge in interleaved
+rows, and the two rppd resistors with dummy ends. It passes the kit's DRC and matches its
+schematic in LVS (signoff/tsense_core.toml); its area is 0.118 mm².
+
+![core layout](tsense_core_layout.png)
+
+## Not covered
+
+VALID does not yet wait for the output to settle, nor fall on a supply dip (design-review fault
+D1), and the power-down cell's weak pulls are narrower than the kit's least hv width (D5). The
+start-up and power-down cells are simulated as schematics. The kit models npn13G2 up to 125 °C, so
+everything from 125 to 150 °C is extrapolated. Noise, the effect of the power stages' heat
+gradient and ageing are not simulated. The list of open items is signoff/pending.
