@@ -105,6 +105,15 @@ its layout with the start-up and power-down cells as schematics).
      - Rows trim_step_low and trim_step_high (own, each step between 0.8 and 1.8 °C, lower null for
        a higher code) and trim_open; planted fault ``trim_bits_swapped`` (TRIM[0] and TRIM[2]
        exchanged in the tree) must fail trim_step_low.
+   * - D1
+     - VALID rose 4 to 5 µs after EN while I_diff was still 13 to 22 µA from its final value, rose
+       on a 1 µs supply ramp with the output 14 µA off, and stayed high through supply dips to
+       2.5 V and 2.7 V after which the output was 5 to 18 µA off.
+     - misleads the supervisor
+     - Not fixed yet: VALID is still the start-up detector with the two branch-current comparators.
+       The datasheet tells the user to wait the wake-up time after VALID and after a dip.
+     - Listed in signoff/pending (valid_d1). VALID's delay after EN is printed by bench wakeup
+       (2.4 to 3.0 µs, CI run).
    * - D2
      - On a 1 µs supply ramp with EN high the pass-gate capacitor to VSS held the gate low while PG_C
        rose, so the pass PMOS turned fully on and RTOP (the leakage-matching npn's VCE) reached
