@@ -272,3 +272,13 @@ so they sit saturated (VCE 11 mV at tt) and draw base current from VB. Q1 then c
 ΔVBE falls. The core run now keeps the start-up cell attached as the sensor connects it, and
 error_c at tt is 0.060 °C. The load itself stays in the design: it lowers the output by about
 19 nA at 50 °C and 37 nA at 145 °C at tt, well inside every row.
+
+The planted faults stopped moving their rows once the core was extracted
+------------------------------------------------------------------------
+
+The faults ota_inputs_swapped and trim_bits_swapped changed only the schematic (tsense_ctat and
+the tap tree of tsense_vbe2i). With the sensor's benches on the extracted core, the copy's stale
+layout was simulated, so in the first CI run on the extracted core neither fault moved its row
+(faults 0 of 2). Each patch now draws the same mistake in the layout too (the OTA's input rename in
+layout/tsense_core.tcl, the pin of two tree rows in layout/tsense_vbe2i.tcl), so layout and
+schematic still match, and each fault's build remakes the layout. The next CI run caught both.
