@@ -216,12 +216,14 @@ def top_level():
 
 def sensor_runs(folder, header, netlist, run, card):
     transistors = template("model_sensor.sp", header=header, cells=f'.include "{netlist}"\n{top_level()}',
-                           sensor=f'.include "{BENCH / "model_transistors.inc"}"', saves=SENSOR_SAVES,
+                           sensor=(f'Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense\n.include "{BENCH / "instruments.inc"}"\n'
+                                   f'.include "{BENCH / "hints.inc"}"'),
+                           bench=BENCH, saves=SENSOR_SAVES,
                            lets=SENSOR_LETS, vectors=SENSOR_VECTORS, data="circuit.dat")
     simulate(folder, "circuit", transistors, ["circuit.dat"])
     (folder / "model_card.spice").write_text(card, encoding="ascii")
     va = template("model_sensor.sp", header=header, cells='.include "model_card.spice"',
-                  sensor=f"Ndut vdd 0 en t3 t2 t1 t0 outp outn valid {MODEL}", saves="", lets="", vectors="",
+                  sensor=f"Ndut vdd 0 en t3 t2 t1 t0 outp outn valid {MODEL}", bench=BENCH, saves="", lets="", vectors="",
                   data="model.dat")
     simulate(folder, "model", va, ["model.dat"])
 

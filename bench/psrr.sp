@@ -1,6 +1,8 @@
 tsense supply rejection: VDD to I_diff from 1 kHz to 10 MHz, and 50 mV of ripple at 100 kHz
 .include ../spice/tsense.spice
-.include probes.inc
+.include load.inc
+.include instruments.inc
+.include hints.inc
 
 .param ripple=0
 VDD vdd 0 DC {vdd} AC 1 SIN({vdd} {ripple} 100k)

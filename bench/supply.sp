@@ -1,6 +1,8 @@
 tsense supply sensitivity: VDD from 3.0 to 3.6 V, and the slope around the corner temperature
 .include ../spice/tsense.spice
-.include probes.inc
+.include load.inc
+.include instruments.inc
+.include hints.inc
 
 VDD vdd 0 {vdd}
 REN vdd en 1k

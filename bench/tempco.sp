@@ -1,6 +1,8 @@
 tsense transfer over temperature: EN high, TRIM pins open, outputs into their load
 .include ../spice/tsense.spice
-.include probes.inc
+.include load.inc
+.include instruments.inc
+.include hints.inc
 
 VDD vdd 0 {vdd}
 VENS ens 0 {vdd}

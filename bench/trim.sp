@@ -1,6 +1,8 @@
 tsense trim: the null at each of the 16 codes and with the TRIM pins open
 .include ../spice/tsense.spice
-.include probes.inc
+.include load.inc
+.include instruments.inc
+.include hints.inc
 
 VDD vdd 0 {vdd}
 REN vdd en 1k

@@ -1,6 +1,8 @@
 tsense wake-up: EN rising after a long off time and after a 1 us off window
 .include ../spice/tsense.spice
-.include probes.inc
+.include load.inc
+.include instruments.inc
+.include hints.inc
 
 .param enon=0
 VDD vdd 0 {vdd}

@@ -282,3 +282,53 @@ layout was simulated, so in the first CI run on the extracted core neither fault
 (faults 0 of 2). Each patch now draws the same mistake in the layout too (the OTA's input rename in
 layout/tsense_core.tcl, the pin of two tree rows in layout/tsense_vbe2i.tcl), so layout and
 schematic still match, and each fault's build remakes the layout. The next CI run caught both.
+
+An honest VALID stalled the operating point
+-------------------------------------------
+
+VALID is still the start-up detector with the two branch-current comparators, and it fails the
+VALID rows (design-review fault D1, signoff/pending). Two further circuits were built for it in
+tsense_startup and simulated, and neither is in the design.
+
+The first added four checks ahead of a delay. A window comparator on TAP and VBE (two PMOS pairs on
+one I_P/4 tail, each half against an I_P/20 sink) reads the CTAT loop as regulating within about 15
+mV. A supply floor compares VDD less (I_P + I_C) across 1.9 mm of rppd with a copy of VBE and trips
+near 2.8 V, with a little hysteresis. A 2 pF capacitor from VDD into a diode biased at two units of
+I_P/40 trips on a supply slope above about 14 mV/µs either way. An NMOS chain ANDs the three onto
+GB, and the delay is a 0.66 pF capacitor charged by I_C/40 until it passes a copy of VBE, 40 C
+R_CTAT or about 7 µs at tt, emptied whenever a check fails. Local references (a diode at I_P/40 and
+at I_C/40 for each polarity) bias the comparators so that their edges do not kick the core's
+mirrors. In transient it met every VALID row in the runs that finished: the largest error while
+VALID was high was 2.2, 5.8 and 47 nA on the wake-up (ss_cold, tt, ff_hot), 1.1, 4.6 and 48 nA on
+the 1 µs ramp, 52 and 72 nA on the 1 ms ramp (tt, ff_hot), 17 and 47 nA on the shallow dip and 36
+and 63 nA on the deep dip (tt, ff_hot), and VALID's delay after EN was 17.4, 15.1 and 13.5 µs
+(single-corner runs of the valid benches). The 1 ms ramp at ss_cold stopped on a time step too
+small with the bench's 0.2 µs step (it ran through with 0.1 µs), and the dips at ss_cold were not
+finished. At the ss, 3.0 V, 150 °C crossing the delay was 22.2 µs, over the 20 µs of the row. But
+no bench that needs an operating point ran: Newton, gmin stepping, source stepping and the
+transient operating point all failed, at 27 °C and at -40 °C. Taking out the gate that ANDs the
+checks, or the delay, made the operating point converge at 27 °C, while taking out the window, the
+floor or the slope check alone did not. Start values for every node of the cell, from the end of a
+transient, made it converge at 27 °C but not from -40 °C. The kit's self-heating npn13G2, which
+begin every operating point with a NaN from their thermal node, were not the cause: with
+self-heating off the runs still failed.
+
+The second replaced the two always-on loads of GB and TDB, stacks of 0.3/10 µm PMOS with their
+gates at VSS, by rhigh resistors. Newton starts a stack's inner nodes at 0 V, where every device
+is off, and the earlier note on long pull-down stacks shows the same trap. Bench tempco then ran at
+tt and ss_cold, but at ff_hot its sweep stopped at -30 °C on an npn13G2 of Q8, the loop bench and
+the model's block run of the core with the start-up cell attached still found no operating point,
+and bench startup ran for over 18 minutes at tt (single-corner runs). So the checks stay out of
+the design until their nodes are ones that Newton can solve from the operating-point hints, which
+the next attempt has to show at every bench and corner before it lands.
+
+Pulls at the kit's least width stopped the supply ramps
+-------------------------------------------------------
+
+The weak pulls of tsense_pd are 0.15 µm wide, below the hv PCell's 0.30 µm (design-review fault
+D5). At 0.30 µm the same current needs twice the length, and both forms tried, five 0.3/900 µm
+NMOS a pin (two 0.3/700 µm PMOS on TRIM3) and ten 0.3/450 µm (four 0.3/350 µm), gave 39 nA at
+ff_hot against the pins (bench pulls). But bench vce and bench startup at ss_cold then stopped on a
+time step too small at the EN node, 0.14 to 0.16 µs into the 1 µs supply ramp, where the narrow
+pulls run through (single-corner runs). The pulls stay at 0.15 µm, with 42 nA at ff, -40 °C,
+3.6 V (bench pulls, row pull_current), and D5 stays open for them.

@@ -62,8 +62,8 @@ its layout with the start-up and power-down cells as schematics).
    * - R6
      - An open EN or TRIM pin crowbars an inverter; a mid-level TRIM bit moves the null.
      - costs margin
-     - Pulls of at most 40 nA at ff, -40 °C, 3.6 V (four 0.15/700 µm NMOS on EN and TRIM[2:0], two
-       0.15/500 µm PMOS on TRIM[3]; DC run of the pull stacks alone), Schmitt EN, VDD-level drive in
+     - Pulls of at most 42 nA at ff, -40 °C, 3.6 V (four 0.15/700 µm NMOS on EN and TRIM[2:0], two
+       0.15/500 µm PMOS on TRIM[3]; bench pulls, row pull_current, CI run), Schmitt EN, VDD-level drive in
        the datasheet.
      - Bench power with the pins open (``idd_off_open_ua``, row idd_off at 150 °C); bench tempco with
        the TRIM pins open; row trim_open (open pins against code 1000).
@@ -110,10 +110,14 @@ its layout with the start-up and power-down cells as schematics).
        on a 1 µs supply ramp with the output 14 µA off, and stayed high through supply dips to
        2.5 V and 2.7 V after which the output was 5 to 18 µA off.
      - misleads the supervisor
-     - Not fixed yet: VALID is still the start-up detector with the two branch-current comparators.
-       The datasheet tells the user to wait the wake-up time after VALID and after a dip.
-     - Listed in signoff/pending (valid_d1). VALID's delay after EN is printed by bench wakeup
-       (2.4 to 3.0 µs, CI run).
+     - Not fixed: VALID is still the start-up detector with the two branch-current comparators, and
+       the datasheet tells the user to wait the wake-up time after VALID and after a dip. A VALID
+       cell with a tap window, a supply floor, a slope check and a delay met the rows in transient
+       but left the DC benches without an operating point, also with resistor loads
+       (doc/design_notes.rst).
+     - Own rows valid_wake, valid_fast_ramp, valid_slow_ramp, valid_shallow_dip and valid_deep_dip
+       (at most 100 nA from the final output while VALID is high, every corner), unmet at 13 to
+       63 µA and listed in signoff/pending; row valid_delay met at 2.4 to 3.0 µs (CI run).
    * - D2
      - On a 1 µs supply ramp with EN high the pass-gate capacitor to VSS held the gate low while PG_C
        rose, so the pass PMOS turned fully on and RTOP (the leakage-matching npn's VCE) reached
@@ -145,6 +149,7 @@ its layout with the start-up and power-down cells as schematics).
        longer than the PCell form's 10 µm.
      - blocks the layout
      - R_CTAT below tap 0 is eleven 95.55 µm segments. The long MOS are kept (series stacks cost
-       the loop its margin) and listed in signoff/pending (long_hv_mos). tsense_pd's pulls, still
-       0.15 µm wide, are listed in signoff/pending (pd_pulls_d5).
+       the loop its margin) and listed in signoff/pending (long_hv_mos). tsense_pd's pulls stay
+       0.15 µm wide: at 0.30 µm they stopped the supply ramps at ss_cold (doc/design_notes.rst),
+       and they are listed in signoff/pending (pd_pulls_d5).
      - signoff/tsense_core.toml: the drawn core passes the kit's DRC and matches in LVS.

@@ -39,12 +39,12 @@ also holds the departure of ΔVBE from (kT/q) ln 8 (1 % at -40 °C to 3 % at 100
 from VBE by the OTA's systematic offset, 0.1 to 1.0 mV from -40 to 150 °C, which is 0.3 °C of
 reading at the hot end, so the model keeps it.
 
-EN and the TRIM pins switch at VDD/2 through smooth steps, and their weak pulls (40 nA) hold EN low
-and an open TRIM at 1000. The core's currents follow EN through a first-order lag whose time
+EN and the TRIM pins switch at VDD/2 through smooth steps, and their weak pulls (30 nA at tt) hold
+EN low and an open TRIM at 1000. The core's currents follow EN through a first-order lag whose time
 constant is a fifth of the wake-up time, so that after t_wake the output is within e^-5 of its final
 value (under 100 nA for the largest output). VALID has a lag of its own, which starts once the
 core's lag is past half way and VDD is above 2.9 V, so that VALID rises about t_valid after EN
-(4.1 µs for the default 4.3 µs), and it falls within 20 ns when EN falls or the supply drops. The
+(2.3 µs for the default 2.5 µs), and it falls within 20 ns when EN falls or the supply drops. The
 wake-up state and VALID are internal nodes with ddt only, because OpenVAF compiles cross, timer,
 transition and absdelay but gets them wrong. The EN Schmitt trigger's hysteresis, the supply
 dependence of the output and every mismatch are not modelled.
@@ -104,8 +104,8 @@ extracted core).
      - bridge runs, outputs at 1.2 and 1.3 V
    * - t_wake, t_valid
      - s
-     - 5.9e-6, 4.3e-6
-     - not fitted: bench wakeup at tt and the datasheet
+     - 5.9e-6, 2.5e-6
+     - not fitted: benches wakeup and valid_wake at tt
    * - i_dd_bias
      - A
      - 20e-6

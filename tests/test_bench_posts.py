@@ -78,30 +78,30 @@ def save(folder, record):
         write(folder / name, columns, values)
 
 
-def post(bench, folder, vdd, temp):
+def post(bench, folder, vdd, temp, args=()):
     env = os.environ | {"PYTHONPATH": ".", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd),
                         "SIGNOFF_TEMP": str(temp)}
-    done = subprocess.run([sys.executable, f"bench/{bench}.py"], cwd=ROOT, env=env, capture_output=True,
+    done = subprocess.run([sys.executable, f"bench/{bench}.py", *args], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=60)
     return done, {name: float(value) for name, value in FIGURE.findall(done.stdout)}
 
 
-def measure(bench, folder, record, corner):
+def measure(bench, folder, record, corner, args=()):
     save(folder, record)
-    done, figures = post(bench, folder, **corner)
+    done, figures = post(bench, folder, **corner, args=args)
     assert done.returncode == 0, done.stderr
     return figures
 
 
-def assert_dead(bench, folder, record, corner):
+def assert_dead(bench, folder, record, corner, args=()):
     save(folder, record)
-    done, figures = post(bench, folder, **corner)
+    done, figures = post(bench, folder, **corner, args=args)
     assert (done.returncode, figures) == (0, {}), done.stdout + done.stderr
     assert "not live" in done.stdout
 
 
-def assert_error(bench, folder, corner):
-    done, figures = post(bench, folder, **corner)
+def assert_error(bench, folder, corner, args=()):
+    done, figures = post(bench, folder, **corner, args=args)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "cannot measure" in done.stderr
 

@@ -241,12 +241,12 @@ def pd():
         previous = pin
         for index in range(count):
             following = "VSS" if index == count - 1 else f"{pin}_PD{index + 1}"
-            cell.nmos(f"MPD_{pin}_{index + 1}", previous, "VDD", following, "VSS", (0.15, 700), "pull-down, 40 nA at ff, -40 C, 3.6 V")
+            cell.nmos(f"MPD_{pin}_{index + 1}", previous, "VDD", following, "VSS", (0.15, 700), "pull-down, 42 nA at ff, -40 C, 3.6 V (bench pulls)")
             previous = following
     previous = "TRIM3"
     for index in range(2):
         following = "VDD" if index == 1 else f"TRIM3_PU{index + 1}"
-        cell.pmos(f"MPU_TRIM3_{index + 1}", previous, "VSS", following, "VDD", (0.15, 500), "pull-up, 30 nA at ff, -40 C, 3.6 V")
+        cell.pmos(f"MPU_TRIM3_{index + 1}", previous, "VSS", following, "VDD", (0.15, 500), "pull-up, 32 nA at ff, -40 C, 3.6 V (bench pulls)")
         previous = following
     return cell
 

@@ -54,14 +54,18 @@ bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 | PTAT start-up after supply ramps | ≥ 1 µA | 1.35 µA worst | core extracted |
 | off current, stretch | ≤ 1 µA at 150 °C | 0.019 µA | core extracted |
 | null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.06 °C | core extracted |
+| weak pull current (own row) | ≤ 50 nA, every corner, -40 to 150 °C | 42 nA worst | core extracted |
+| VALID delay after EN (own row) | ≤ 20 µs, every corner | 2.4 to 3.0 µs | core extracted |
+| output error while VALID is high (own rows, pending) | ≤ 100 nA, every corner | not met: 13 to 63 µA | core extracted |
 | trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | core extracted |
 | crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.8 to 131.2 nA/°C, 47.2 to 53.6 °C, 0.57 °C, 60.7° | core extracted |
 | model agreement (Verilog-A model against the transistors) | ≤ 0.5 °C at tt | 0.060 °C (0.052 at ss_cold, 0.050 at ff_hot, single-corner runs) | model against core extracted |
 
 The drawn core passes the kit's DRC and matches its schematic in LVS (signoff/tsense_core.toml,
-doc/layout.rst). signoff/pending lists what is not met or not built: an honest VALID (design-review fault D1), the
-power-down cell's pulls at the kit's least width (D5), and the hv MOS longer than the kit's PCell
-form allows. Four faults are planted and caught: the bridge's PTAT side fed from PG_C and its CTAT
+doc/layout.rst). signoff/pending lists what is not met or not built: VALID's own rows (the largest
+output error while VALID is high on the wake-up, the supply ramps and the dips, design-review fault
+D1), the power-down cell's pulls at the kit's least width (D5), and the hv MOS longer than the kit's
+PCell form allows. Four faults are planted and caught: the bridge's PTAT side fed from PG_C and its CTAT
 side from PG_P (model_agree, since the model fitted from block runs keeps its sign), the OTA's
 inputs swapped (ctat_pm), TRIM[0] and TRIM[2] exchanged in the tap tree (trim_step_low), each drawn
 in the schematic and the layout alike, and one outer Q8 emitter on Q1's net in the layout only

@@ -36,7 +36,7 @@ from 125 to 150 °C, where this leakage matters, are extrapolated.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | the only supply |
-| EN | input, Schmitt | VDD logic | high: on. Low or open: off, all bias nets parked. A 1.2 V high does not enable the sensor. Held low by a pull-down of at most 40 nA |
+| EN | input, Schmitt | VDD logic | high: on. Low or open: off, all bias nets parked. A 1.2 V high does not enable the sensor. Held low by a pull-down of at most 42 nA (bench pulls) |
 | TRIM[3:0] | input, static | VDD logic | selects the R_CTAT tap. Open pins read 1000, the untrimmed default. A higher code lowers the null by about 1.3 °C a step |
 | OUTP, OUTN | current outputs | 1.0 to 1.4 V | each into 10 kΩ to 1.2 V in parallel with 10 pF; high impedance when off |
 | VALID | output | VDD logic | high once the start-up has let go and each branch current is above a third of the other; low when off or dead |
@@ -58,7 +58,8 @@ A user who needs better should read with each part's own slope, taken at a secon
 temperature: the records then give 0.5 °C at tt, 1.1 °C at ss_cold and 0.4 °C at ff_hot.
 
 After EN rises, wait for VALID and then for the wake-up time before reading the outputs. VALID
-rises a few microseconds before the output has settled to 100 nA, and while the start-up kick runs
+rises 2.4 to 3.0 µs after EN, while the output is still 29 to 33 µA from its final value (bench
+valid_wake, signoff run), and while the start-up kick runs
 the outputs swing far beyond their range (I_diff up to about 60 µA at ss_cold, as the wake-up
 curve shows). VALID does not fall on a supply dip, so a reading taken after a dip below 3.0 V must
 wait the wake-up time again.
@@ -94,7 +95,9 @@ All figures are from the signoff run, core extracted.
 | CTAT loop phase margin | codes 0000, 1000, 1111, -40 to 150 °C | 61.6 | 61.2 | 60.9° | ≥ 55 | bench loop |
 | CTAT loop gain at DC, least | same | 49.9 | 51.6 | 49.9 dB | ≥ 40 | bench loop |
 | wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 9.0 | 9.6 | 11.1 µs | ≤ 20 at ss_cold | bench wakeup |
-| VALID delay after EN | | 3.0 | 2.5 | 2.4 µs | | bench wakeup |
+| VALID delay after EN | EN after a long off time and after 1 µs off | 3.0 | 2.5 | 2.4 µs | ≤ 20 | bench valid_wake |
+| output error while VALID is high | wake-up; 1 µs ramp; 1 ms ramp | 28.6; 63.0; 18.5 | 33.0; 62.1; 15.2 | 28.9; 46.6; 13.3 µA | ≤ 0.1, not met | benches valid_wake, valid_fast_ramp, valid_slow_ramp |
+| weak pull current | pin held opposite its rest level, -40 to 150 °C | 21 | 30 | 42 nA | ≤ 50 | bench pulls |
 | supply shift | 3.0 to 3.6 V | | 0.31 °C | | ≤ 1.5 at tt | bench supply |
 | supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.64 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
 | enabled current | | 53 | 61 | 80 µA | ≤ 120 at tt | bench power |
@@ -152,7 +155,8 @@ schematic in LVS (signoff/tsense_core.toml); its area is 0.118 mm².
 ## Not covered
 
 VALID does not yet wait for the output to settle, nor fall on a supply dip (design-review fault
-D1), and the power-down cell's weak pulls are narrower than the kit's least hv width (D5). The
+D1; its rows stand in signoff/pending), and the power-down cell's weak pulls are narrower than the
+kit's least hv width (D5). doc/design_notes.rst records the circuits tried for both. The
 start-up and power-down cells are simulated as schematics. The kit models npn13G2 up to 125 °C, so
 everything from 125 to 150 °C is extrapolated. Noise, the effect of the power stages' heat
 gradient and ageing are not simulated. The list of open items is signoff/pending.
