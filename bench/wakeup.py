@@ -1,4 +1,5 @@
-"""Wake-up figures from bench/wakeup.sp: settling after each EN edge, VALID, npn VCE."""
+"""Wake-up figures from bench/wakeup.sp: settling after each EN edge, VALID's delay and the output
+error while it is high, npn VCE."""
 import sys
 
 import numpy as np
@@ -41,6 +42,7 @@ def main():
         delays.append(rises[0] - start)
 
     off = (time < ups[0]) | ((time > downs[0] + 0.2e-6) & (time < ups[1]))
+    error, _ = meas.error_while_high(time, idiff, final, valid, half)
     vce = max(float(np.max(tran[name])) for name in NPN_NODES)
 
     meas.figures([
@@ -49,6 +51,7 @@ def main():
         ("settle_short_off_us", settle[1] * 1e6),
         ("valid_delay_us", max(delays) * 1e6),
         ("valid_off_max_v", float(np.max(valid[off]))),
+        ("valid_error_na", error * 1e9),
         ("vce_max_v", vce),
     ])
 

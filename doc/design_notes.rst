@@ -302,10 +302,10 @@ mirrors. In transient it met every VALID row in the runs that finished: the larg
 VALID was high was 2.2, 5.8 and 47 nA on the wake-up (ss_cold, tt, ff_hot), 1.1, 4.6 and 48 nA on
 the 1 µs ramp, 52 and 72 nA on the 1 ms ramp (tt, ff_hot), 17 and 47 nA on the shallow dip and 36
 and 63 nA on the deep dip (tt, ff_hot), and VALID's delay after EN was 17.4, 15.1 and 13.5 µs
-(single-corner runs of the valid benches). The 1 ms ramp at ss_cold stopped on a time step too
-small with the bench's 0.2 µs step (it ran through with 0.1 µs), and the dips at ss_cold were not
-finished. At the ss, 3.0 V, 150 °C crossing the delay was 22.2 µs, over the 20 µs of the row. But
-no bench that needs an operating point ran: Newton, gmin stepping, source stepping and the
+(single-corner runs of the VALID decks, core extracted). The 1 ms ramp at ss_cold stopped on a time
+step too small with the bench's 0.2 µs step (it ran through with 0.1 µs), and the dips at ss_cold
+were not finished. At the ss, 3.0 V, 150 °C crossing the delay was 22.2 µs, over the 20 µs of the
+row. But no bench that needs an operating point ran: Newton, gmin stepping, source stepping and the
 transient operating point all failed, at 27 °C and at -40 °C. Taking out the gate that ANDs the
 checks, or the delay, made the operating point converge at 27 °C, while taking out the window, the
 floor or the slope check alone did not. Start values for every node of the cell, from the end of a
@@ -314,21 +314,21 @@ begin every operating point with a NaN from their thermal node, were not the cau
 self-heating off the runs still failed.
 
 The second replaced the two always-on loads of GB and TDB, stacks of 0.3/10 µm PMOS with their
-gates at VSS, by rhigh resistors. Newton starts a stack's inner nodes at 0 V, where every device
-is off, and the earlier note on long pull-down stacks shows the same trap. Bench tempco then ran at
-tt and ss_cold, but at ff_hot its sweep stopped at -30 °C on an npn13G2 of Q8, the loop bench and
-the model's block run of the core with the start-up cell attached still found no operating point,
-and bench startup ran for over 18 minutes at tt (single-corner runs). So the checks stay out of
-the design until their nodes are ones that Newton can solve from the operating-point hints, which
-the next attempt has to show at every bench and corner before it lands.
+gates at VSS, by rhigh resistors. Newton starts a stack's inner nodes at 0 V, where every device is
+off, and the earlier note on long pull-down stacks shows the same trap. Bench tempco then ran at tt
+and ss_cold, but at ff_hot its sweep stopped at -30 °C on an npn13G2 of Q8, the loop bench and the
+model's block run of the core with the start-up cell attached still found no operating point, and
+bench startup ran for over 18 minutes at tt (single-corner runs, core extracted). So the checks
+stay out of the design until their nodes are ones that Newton can solve from the operating-point
+hints, which the next attempt has to show at every bench and corner before it lands.
 
 Pulls at the kit's least width stopped the supply ramps
 -------------------------------------------------------
 
 The weak pulls of tsense_pd are 0.15 µm wide, below the hv PCell's 0.30 µm (design-review fault
-D5). At 0.30 µm the same current needs twice the length, and both forms tried, five 0.3/900 µm
-NMOS a pin (two 0.3/700 µm PMOS on TRIM3) and ten 0.3/450 µm (four 0.3/350 µm), gave 39 nA at
-ff_hot against the pins (bench pulls). But bench vce and bench startup at ss_cold then stopped on a
-time step too small at the EN node, 0.14 to 0.16 µs into the 1 µs supply ramp, where the narrow
-pulls run through (single-corner runs). The pulls stay at 0.15 µm, with 42 nA at ff, -40 °C,
-3.6 V (bench pulls, row pull_current), and D5 stays open for them.
+D5). At 0.30 µm the same current needs twice the length, and both forms tried, five 0.3/900 µm NMOS
+a pin (two 0.3/700 µm PMOS on TRIM3) and ten 0.3/450 µm (four 0.3/350 µm), gave 39 nA at ff_hot
+against the pins (bench pulls). But bench vce and bench startup at ss_cold then stopped on a time
+step too small at the EN node, 0.14 to 0.16 µs into the 1 µs supply ramp, where the narrow pulls
+run through (single-corner runs, core extracted). The pulls stay at 0.15 µm, with 42 nA at ff, -40
+°C, 3.6 V (bench pulls, row pull_current, CI run), and D5 stays open for them.

@@ -39,15 +39,16 @@ also holds the departure of ΔVBE from (kT/q) ln 8 (1 % at -40 °C to 3 % at 100
 from VBE by the OTA's systematic offset, 0.1 to 1.0 mV from -40 to 150 °C, which is 0.3 °C of
 reading at the hot end, so the model keeps it.
 
-EN and the TRIM pins switch at VDD/2 through smooth steps, and their weak pulls (30 nA at tt) hold
-EN low and an open TRIM at 1000. The core's currents follow EN through a first-order lag whose time
-constant is a fifth of the wake-up time, so that after t_wake the output is within e^-5 of its final
-value (under 100 nA for the largest output). VALID has a lag of its own, which starts once the
-core's lag is past half way and VDD is above 2.9 V, so that VALID rises about t_valid after EN
-(2.3 µs for the default 2.5 µs), and it falls within 20 ns when EN falls or the supply drops. The
-wake-up state and VALID are internal nodes with ddt only, because OpenVAF compiles cross, timer,
-transition and absdelay but gets them wrong. The EN Schmitt trigger's hysteresis, the supply
-dependence of the output and every mismatch are not modelled.
+EN and the TRIM pins switch at VDD/2 through smooth steps, and their weak pulls (30 nA at tt, bench
+pulls in the CI run) hold EN low and an open TRIM at 1000. The core's currents follow EN through a
+first-order lag whose time constant is a fifth of the wake-up time, so that after t_wake the output
+is within e^-5 of its final value (under 100 nA for the largest output). VALID has a lag of its
+own, which starts once the core's lag is past half way and VDD is above 2.9 V, so that VALID rises
+about t_valid after EN (2.3 µs for the default 2.5 µs, in a transient of the model alone at 3.3 V),
+and it falls within 20 ns when EN falls or the supply drops. The wake-up state and VALID are
+internal nodes with ddt only, because OpenVAF compiles cross, timer, transition and absdelay but
+gets them wrong. The EN Schmitt trigger's hysteresis, the supply dependence of the output and every
+mismatch are not modelled.
 
 Parameters
 ----------
@@ -105,7 +106,7 @@ extracted core).
    * - t_wake, t_valid
      - s
      - 5.9e-6, 2.5e-6
-     - not fitted: benches wakeup and valid_wake at tt
+     - not fitted: bench wakeup at tt
    * - i_dd_bias
      - A
      - 20e-6

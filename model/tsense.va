@@ -47,13 +47,13 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
     parameter real g_outn = 1.00602e-09 from [0:inf);       // S, output conductance of OUTN
     parameter real v_out = 1.2;                             // V, output level at which the gains were taken
 
-    // pins and timing, not fitted: benches wakeup, valid_wake and pulls at tt, and the datasheet
+    // pins and timing, not fitted: benches wakeup and pulls at tt, and the datasheet
     parameter real i_pull = 30e-9 from [0:inf);             // A, weak pulls of EN (down) and TRIM (1000), bench pulls
     parameter real v_pull = 0.1 from (0:inf);               // V, span over which a pull reaches its full current
     parameter real v_logic = 0.05 from (0:inf);             // V, width of the input thresholds at VDD/2
     parameter real i_dd_bias = 20e-6 from [0:inf);          // A, bench power's 61 uA at tt less the bridge's 41 uA
     parameter real t_wake = 5.9e-6 from (0:inf);            // s, EN to the output within 100 nA (bench wakeup)
-    parameter real t_valid = 2.5e-6 from (0:inf);           // s, EN to VALID (bench valid_wake)
+    parameter real t_valid = 2.5e-6 from (0:inf);           // s, EN to VALID (bench wakeup)
     parameter real t_off = 20e-9 from (0:inf);              // s, EN low or supply low to outputs off and VALID low
     parameter real v_supply_valid = 2.9 from (0:inf);       // V, VALID needs VDD above this
     parameter real r_valid = 1e3 from (0:inf);              // Ohm, VALID driver

@@ -78,30 +78,30 @@ def save(folder, record):
         write(folder / name, columns, values)
 
 
-def post(bench, folder, vdd, temp, args=()):
+def post(bench, folder, vdd, temp):
     env = os.environ | {"PYTHONPATH": ".", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd),
                         "SIGNOFF_TEMP": str(temp)}
-    done = subprocess.run([sys.executable, f"bench/{bench}.py", *args], cwd=ROOT, env=env, capture_output=True,
+    done = subprocess.run([sys.executable, f"bench/{bench}.py"], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=60)
     return done, {name: float(value) for name, value in FIGURE.findall(done.stdout)}
 
 
-def measure(bench, folder, record, corner, args=()):
+def measure(bench, folder, record, corner):
     save(folder, record)
-    done, figures = post(bench, folder, **corner, args=args)
+    done, figures = post(bench, folder, **corner)
     assert done.returncode == 0, done.stderr
     return figures
 
 
-def assert_dead(bench, folder, record, corner, args=()):
+def assert_dead(bench, folder, record, corner):
     save(folder, record)
-    done, figures = post(bench, folder, **corner, args=args)
+    done, figures = post(bench, folder, **corner)
     assert (done.returncode, figures) == (0, {}), done.stdout + done.stderr
     assert "not live" in done.stdout
 
 
-def assert_error(bench, folder, corner, args=()):
-    done, figures = post(bench, folder, **corner, args=args)
+def assert_error(bench, folder, corner):
+    done, figures = post(bench, folder, **corner)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "cannot measure" in done.stderr
 
@@ -190,7 +190,7 @@ def wakeup_record(order=1, vdd=3.0, temp=-40.0):
     en_breaks = [(0, 0), (1e-6, 0), (1.01e-6, vdd), (61e-6, vdd), (61.01e-6, 0), (62e-6, 0), (62.01e-6, vdd),
                  (122e-6, vdd)]
     time = np.unique(np.round(np.concatenate([np.arange(6101) * 20e-9, [t for t, _ in valid_breaks + en_breaks]]), 15))
-    first = time < down
+    first = time < again
     since = np.where(first, time - up, time - again)
     amplitude = np.where(first, amplitudes[0], amplitudes[1])
     on = since >= 0
@@ -209,10 +209,13 @@ def wakeup_record(order=1, vdd=3.0, temp=-40.0):
 @pytest.mark.parametrize("order", [1, -1])
 def test_wakeup_known_answer(tmp_path, order):
     settle = ordered([TAU * math.log(6e-6 / 100e-9) * 1e6, TAU * math.log(1.5e-6 / 100e-9) * 1e6], order)
+    # the first sample with VALID high is 10 ns after each rise; the larger error is the long-off window's
+    error = 6e-6 * math.exp(-(3.2e-6 + 1e-8) / TAU) * 1e9
     figures = measure("wakeup", tmp_path, wakeup_record(order), COLD)
     assert figures == pytest.approx({"settle_us": max(settle), "settle_long_off_us": settle[0],
                                      "settle_short_off_us": settle[1], "valid_delay_us": 3.2,
-                                     "valid_off_max_v": 0.12, "vce_max_v": 1.2}, rel=1e-4, abs=1e-3)
+                                     "valid_off_max_v": 0.12, "valid_error_na": error, "vce_max_v": 1.2},
+                                    rel=1e-4, abs=1e-3)
 
 
 def wakeup_tap(record):

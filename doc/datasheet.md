@@ -59,7 +59,7 @@ temperature: the records then give 0.5 °C at tt, 1.1 °C at ss_cold and 0.4 °C
 
 After EN rises, wait for VALID and then for the wake-up time before reading the outputs. VALID
 rises 2.4 to 3.0 µs after EN, while the output is still 29 to 33 µA from its final value (bench
-valid_wake, signoff run), and while the start-up kick runs
+wakeup, signoff run), and while the start-up kick runs
 the outputs swing far beyond their range (I_diff up to about 60 µA at ss_cold, as the wake-up
 curve shows). VALID does not fall on a supply dip, so a reading taken after a dip below 3.0 V must
 wait the wake-up time again.
@@ -95,8 +95,8 @@ All figures are from the signoff run, core extracted.
 | CTAT loop phase margin | codes 0000, 1000, 1111, -40 to 150 °C | 61.6 | 61.2 | 60.9° | ≥ 55 | bench loop |
 | CTAT loop gain at DC, least | same | 49.9 | 51.6 | 49.9 dB | ≥ 40 | bench loop |
 | wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 9.0 | 9.6 | 11.1 µs | ≤ 20 at ss_cold | bench wakeup |
-| VALID delay after EN | EN after a long off time and after 1 µs off | 3.0 | 2.5 | 2.4 µs | ≤ 20 | bench valid_wake |
-| output error while VALID is high | wake-up; 1 µs ramp; 1 ms ramp | 28.6; 63.0; 18.5 | 33.0; 62.1; 15.2 | 28.9; 46.6; 13.3 µA | ≤ 0.1, not met | benches valid_wake, valid_fast_ramp, valid_slow_ramp |
+| VALID delay after EN | EN after a long off time and after 1 µs off | 3.0 | 2.5 | 2.4 µs | ≤ 20 | bench wakeup |
+| output error while VALID is high | wake-up; 1 µs ramp; 1 ms ramp | 28.5; 63.0; 18.5 | 33.0; 62.1; 15.2 | 28.9; 46.6; 13.3 µA | ≤ 0.1, not met | benches wakeup, valid_fast_ramp, valid_slow_ramp |
 | weak pull current | pin held opposite its rest level, -40 to 150 °C | 21 | 30 | 42 nA | ≤ 50 | bench pulls |
 | supply shift | 3.0 to 3.6 V | | 0.31 °C | | ≤ 1.5 at tt | bench supply |
 | supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.64 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
