@@ -65,8 +65,8 @@ The drawn core passes the kit's DRC and matches its schematic in LVS (signoff/ts
 doc/layout.rst). signoff/pending lists what is not met or not built: VALID's own rows (the largest
 output error while VALID is high on the wake-up, the supply ramps and the dips, design-review fault
 D1), the power-down cell's pulls at the kit's least width (D5), and the hv MOS longer than the kit's
-PCell form allows. Four faults are planted and caught: the bridge's PTAT side fed from PG_C and its CTAT
-side from PG_P (model_agree, since the model fitted from block runs keeps its sign), the OTA's
+PCell form allows. Four faults are planted and caught: the bridge's PTAT side fed from PG_C and its
+CTAT side from PG_P (model_agree, since the model fitted from block runs keeps its sign), the OTA's
 inputs swapped (ctat_pm), TRIM[0] and TRIM[2] exchanged in the tap tree (trim_step_low), each drawn
 in the schematic and the layout alike, and one outer Q8 emitter on Q1's net in the layout only
 (lvs).

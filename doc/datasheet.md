@@ -58,11 +58,10 @@ A user who needs better should read with each part's own slope, taken at a secon
 temperature: the records then give 0.5 °C at tt, 1.1 °C at ss_cold and 0.4 °C at ff_hot.
 
 After EN rises, wait for VALID and then for the wake-up time before reading the outputs. VALID
-rises 2.4 to 3.0 µs after EN, while the output is still 29 to 33 µA from its final value (bench
-wakeup, signoff run), and while the start-up kick runs
-the outputs swing far beyond their range (I_diff up to about 60 µA at ss_cold, as the wake-up
-curve shows). VALID does not fall on a supply dip, so a reading taken after a dip below 3.0 V must
-wait the wake-up time again.
+rises 2.4 to 3.0 µs after EN, while the output is still 28.5 to 33.0 µA from its final value (bench
+wakeup, signoff run), and while the start-up kick runs the outputs swing far beyond their range
+(I_diff up to about 60 µA at ss_cold, as the wake-up curve shows). VALID does not fall on a supply
+dip, so a reading taken after a dip below 3.0 V must wait the wake-up time again.
 
 ## Trim
 
