@@ -15,8 +15,8 @@ RT2 t2s t2 1k
 RT1 t1s t1 1k
 RT0 t0s t0 1k
 Xcore vdd 0 enb pg_p pg_c vpc vnc vcasn vb c8 nb nref_p nref_c gate otaout mir vbe tap t3 t2 t1 t0 outp outn tsense_core
-Xstartup vdd 0 pg_p pg_c vb vcasn nref_p nref_c enb det detc detp valid tsense_startup
-Xpd vdd 0 en t3 t2 t1 t0 eni enb pg_p pg_c gx vpc vnc vcasn vb c8 nb nref_p nref_c otaout vbe det detc detp tsense_pd
+Xstartup vdd 0 pg_p pg_c vb vcasn nref_p nref_c enb gx det valid tsense_startup
+Xpd vdd 0 en t3 t2 t1 t0 eni enb pg_p pg_c gx vpc vnc vcasn vb c8 nb nref_p nref_c otaout vbe tsense_pd
 Vprobe gate gx dc 0 ac 1
 Iprobe 0 gx dc 0 ac 0
 

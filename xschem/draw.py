@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the six tsense leaf schematics (xschem) from the device tables below.
+"""Writes the four core leaf schematics of tsense (xschem) from the device tables below.
 
 Each device gets a lab_pin on every pin, so no wires are drawn, and a text beside it with
 the reason for its size. Run `python3 xschem/draw.py` after editing a table; the .sch files
@@ -180,78 +180,7 @@ def bridge():
     return cell
 
 
-def startup():
-    cell = Cell("tsense_startup", ["VDD", "VSS", "PG_P", "PG_C", "VB", "VCASN", "NREF_P", "NREF_C", "ENB",
-                                   "DET", "DETC", "DETP", "VALID"])
-    for index in range(4):
-        cell.npn(f"QS{index + 1}", "CS", "VB", "VSS", "senses Q1: 4/25 of I_P")
-    cell.nmos("MNCS", "DET", "VCASN", "CS", "VSS", NC, "keeps QS below 1.5 V")
-    cell.nmos("MLCS", "CS", "ENB", "VSS", "VSS", SWITCH, "parks the QS collector at VSS")
-    cell.pmos("MWS", "SW", "ENB", "VDD", "VDD", SWITCH, "no pull while parked")
-    cell.pmos("MW", "DET", "VCASN", "SW", "VDD", (0.3, 100), "strong while VCASN is low, ~40 nA once live")
-    cell.nmos("MK", "PG_P", "DET", "VSS", "VSS", (0.3, 4), "kick > 5 uA, little leakage hot")
-    # VALID: each branch current above a third of the other one
-    cell.pmos("MCV", "DETC", "PG_C", "VDD", "VDD", PU, "copy of I_C")
-    for index, (drain, source) in enumerate((("DETC", "CS1"), ("CS1", "CS2"), ("CS2", "VSS"))):
-        cell.nmos(f"MCS{index + 1}", drain, "NREF_P", source, "VSS", NU, "three in series: I_P / 3")
-    cell.pmos("MPV", "DETP", "PG_P", "VDD", "VDD", PU, "copy of I_P")
-    for index, (drain, source) in enumerate((("DETP", "PS1"), ("PS1", "PS2"), ("PS2", "VSS"))):
-        cell.nmos(f"MPS{index + 1}", drain, "NREF_C", source, "VSS", NU, "three in series: I_C / 3")
-    for node, inverted in (("DETC", "DCB"), ("DETP", "DPB")):
-        cell.pmos(f"MI_{node}P", inverted, node, "VDD", "VDD", LOGIC_P, "inverter")
-        cell.nmos(f"MI_{node}N", inverted, node, "VSS", "VSS", LOGIC_N, "inverter")
-    inputs = ["DET", "DCB", "DPB", "ENB"]
-    chain = ["VDD", "V1", "V2", "V3", "VALID"]
-    for index, node in enumerate(inputs):
-        cell.pmos(f"MV{index + 1}", chain[index + 1], node, chain[index], "VDD", (3, 0.5), "NOR4 series PMOS")
-        cell.nmos(f"MV{index + 5}", "VALID", node, "VSS", "VSS", LOGIC_N, "NOR4")
-    return cell
-
-
-def pd():
-    parked_low = ["VPC", "VNC", "VCASN", "VB", "C8", "NB", "NREF_P", "NREF_C", "OTAOUT", "VBE", "DET", "DETC", "DETP"]
-    cell = Cell("tsense_pd", ["VDD", "VSS", "EN", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ENI", "ENB",
-                              "PG_P", "PG_C", "GATE", *[net for net in parked_low if net not in ("PG_P",)]])
-    # Schmitt input
-    cell.pmos("MSP1", "SP", "EN", "VDD", "VDD", (2, 0.5), "Schmitt")
-    cell.pmos("MSP2", "ENX", "EN", "SP", "VDD", (2, 0.5), "Schmitt")
-    cell.pmos("MSP3", "VSS", "ENX", "SP", "VDD", (2, 0.5), "Schmitt feedback, sets the lower threshold")
-    cell.nmos("MSN1", "ENX", "EN", "SN", "VSS", (1, 0.5), "Schmitt")
-    cell.nmos("MSN2", "SN", "EN", "VSS", "VSS", (1, 0.5), "Schmitt")
-    cell.nmos("MSN3", "VDD", "ENX", "SN", "VSS", (1, 0.5), "Schmitt feedback, sets the upper threshold")
-    cell.pmos("MB1P", "ENI", "ENX", "VDD", "VDD", (4, 0.5), "drives the parking gates")
-    cell.nmos("MB1N", "ENI", "ENX", "VSS", "VSS", (2, 0.5), "drives the parking gates")
-    cell.pmos("MB2P", "ENB", "ENI", "VDD", "VDD", (0.5, 4), "slow edge on the parking gates: softer release")
-    cell.nmos("MB2N", "ENB", "ENI", "VSS", "VSS", (0.3, 4), "slow edge on the parking gates: softer release")
-    # parking
-    for net in ("PG_P", "PG_C", "GATE"):
-        cell.pmos(f"MH_{net}", net, "ENI", "VDD", "VDD", SWITCH, "parks at VDD")
-    for net in parked_low:
-        cell.nmos(f"ML_{net}", net, "ENB", "VSS", "VSS", SWITCH, "parks at VSS")
-    cell.nmos("MSER", "OTAOUT", "ENI", "GATE", "VSS", (2, 0.5), "opens the OTA from the parked pass gate")
-    # slew boost of the pass gate
-    # The OTA tail (I_P / 2) slews the gate down from its parked level through CC in up to 14 us at
-    # ss_cold, so we sink another I_P from the gate until I_C passes I_P / 3 (DETC high).
-    cell.pmos("MBOOSTP", "BOOST", "DETC", "VDD", "VDD", LOGIC_P, "inverter: on while I_C is below I_P / 3")
-    cell.nmos("MBOOSTN", "BOOST", "DETC", "VSS", "VSS", LOGIC_N, "inverter: on while I_C is below I_P / 3")
-    cell.nmos("MBOOST", "GATE", "BOOST", "SINK", "VSS", SWITCH, "lets go of the gate once DETC is high")
-    cell.nmos("MSINK", "SINK", "NREF_P", "VSS", "VSS", NU, "I_P: three times the OTA slew, RTOP stays below 1.2 V")
-    # weak pulls: long stacks, no current with the pin at its rest level
-    for pin, count in (("EN", 4), ("TRIM2", 4), ("TRIM1", 4), ("TRIM0", 4)):
-        previous = pin
-        for index in range(count):
-            following = "VSS" if index == count - 1 else f"{pin}_PD{index + 1}"
-            cell.nmos(f"MPD_{pin}_{index + 1}", previous, "VDD", following, "VSS", (0.15, 700), "pull-down, 42 nA at ff, -40 C, 3.6 V (bench pulls)")
-            previous = following
-    previous = "TRIM3"
-    for index in range(2):
-        following = "VDD" if index == 1 else f"TRIM3_PU{index + 1}"
-        cell.pmos(f"MPU_TRIM3_{index + 1}", previous, "VSS", following, "VDD", (0.15, 500), "pull-up, 32 nA at ff, -40 C, 3.6 V (bench pulls)")
-        previous = following
-    return cell
-
-
-CELLS = [ptat, ota, vbe2i, bridge, startup, pd]
+CELLS = [ptat, ota, vbe2i, bridge]
 
 
 def main(folder):
