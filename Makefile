@@ -58,7 +58,8 @@ test: setup netlists layout model
 signoff: netlists layout model
 	signoff run signoff/tsense.toml
 
-transfer: setup netlists layout
+# signoff/tsense.toml loads the compiled model, so every target that runs it builds the model too
+transfer: setup netlists layout model
 	$(PYTHON) tools/transfer.py
 
 # the datasheet's curves, from the last signoff run
