@@ -1,5 +1,5 @@
 """Wake-up figures from bench/wakeup.sp: settling after each EN edge, VALID's delay and the output
-error while it is high, npn VCE."""
+error while it is high, npn VCE at the default trim code and at both ends."""
 import sys
 
 import numpy as np
@@ -9,6 +9,11 @@ import meas
 TOLERANCE = 100e-9
 NPN_NODES = ["vce_q8", "v(xdut.vb)", "v(xdut.nb)", "v(xdut.xstartup.cs)", "v(xdut.vbe)",
              "v(xdut.xcore.rtop)"]
+END_CODES = ("0000", "1111")
+
+
+def largest_vce(record):
+    return max(float(np.max(record[name])) for name in NPN_NODES)
 
 
 def main():
@@ -43,7 +48,11 @@ def main():
 
     off = (time < ups[0]) | ((time > downs[0] + 0.2e-6) & (time < ups[1]))
     error, _ = meas.error_while_high(time, idiff, final, valid, half)
-    vce = max(float(np.max(tran[name])) for name in NPN_NODES)
+    vce = {"1000": largest_vce(tran)}
+    for code in END_CODES:
+        record = meas.read_wrdata(run.folder / f"wakeup_code_{code}.dat")
+        meas.live_in(record, run.temp_c, slice(-1, None))
+        vce[code] = largest_vce(record)
 
     meas.figures([
         ("settle_us", max(settle) * 1e6),
@@ -52,7 +61,8 @@ def main():
         ("valid_delay_us", max(delays) * 1e6),
         ("valid_off_max_v", float(np.max(valid[off]))),
         ("valid_error_na", error * 1e9),
-        ("vce_max_v", vce),
+        *[(f"vce_code_{code}_v", value) for code, value in vce.items()],
+        ("vce_max_v", meas.worst(list(vce.values()))),
     ])
 
 if __name__ == "__main__":

@@ -1,19 +1,21 @@
-tsense wake-up: EN rising after a long off time and after a 1 us off window
+tsense wake-up: EN rising after a long off time and after a 1 us off window, at the default trim code and at both ends
 .include ../spice/tsense.spice
 .include load.inc
 .include instruments.inc
 .include hints.inc
 
-.param enon=0
+.param enon=0 bit3=1 bit2=0 bit1=0 bit0=0
 VDD vdd 0 {vdd}
 VENS ens 0 PWL(0 {enon*vdd} 1u {enon*vdd} 1.01u {vdd} 61u {vdd} 61.01u 0 62u 0 62.01u {vdd})
 REN ens en 1k
-VTRIM1 trimhi 0 {vdd}
-VTRIM0 trimlo 0 0
-RT3 trimhi t3 1k
-RT2 trimlo t2 1k
-RT1 trimlo t1 1k
-RT0 trimlo t0 1k
+VT3 t3s 0 {bit3*vdd}
+VT2 t2s 0 {bit2*vdd}
+VT1 t1s 0 {bit1*vdd}
+VT0 t0s 0 {bit0*vdd}
+RT3 t3s t3 1k
+RT2 t2s t2 1k
+RT1 t1s t1 1k
+RT0 t0s t0 1k
 Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
 
 .save v(outp) v(outn) v(valid) v(en) v(xdut.xcore.e8) v(xdut.vb) v(xdut.c8) v(xdut.tap) v(xdut.vbe)
@@ -47,4 +49,20 @@ let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
 let vce_q8 = v(xdut.c8) - v(xdut.xcore.e8)
 wrdata wakeup_tran.dat idiff v(en) v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
+
+* the same two windows at the lowest and the highest trim code, for the npn13G2 VCE alone
+alterparam bit3=0
+reset
+tran 20n 122u
+let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
+let iptat = i(vip)
+let vce_q8 = v(xdut.c8) - v(xdut.xcore.e8)
+wrdata wakeup_code_0000.dat v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
+alterparam bit3=1 bit2=1 bit1=1 bit0=1
+reset
+tran 20n 122u
+let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
+let iptat = i(vip)
+let vce_q8 = v(xdut.c8) - v(xdut.xcore.e8)
+wrdata wakeup_code_1111.dat v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
 .endc
