@@ -28,6 +28,7 @@ HEADROOM = [f"hr{index}" for index in range(1, 9)]
 TEMPCO = ["temp-sweep", "idiff", "v(valid)", *LIVE, *NPN, *HEADROOM]
 WAKEUP_DC = ["outp", "idiff", *LIVE]
 WAKEUP_TRAN = ["time", "idiff", "v(en)", "v(valid)", *LIVE, *NPN]
+WAKEUP_CODE = ["time", *LIVE, *NPN]
 LOOP_OP = ["vdd"] + [name.replace("xdut.", "") for name in LIVE]
 LOOP_AC = ["frequency", "v(gx)", "i(vprobe)"]
 POWER = ["time", "idd_driven", "idd_open", "v(en)", "v(valid)", *LIVE_SWEPT]
@@ -203,7 +204,13 @@ def wakeup_record(order=1, vdd=3.0, temp=-40.0):
     tran[E8] = np.where(on, tran[E8], 0.0)
     tran["iptat"] = np.where(on, tran["iptat"], 0.0)
     tran |= {name: level + 0.1 * ramp for name, level in zip(NPN, ordered(np.linspace(0.6, 1.1, 5), order))}
-    return {"wakeup_dc.dat": (WAKEUP_DC, dc), "wakeup_tran.dat": (WAKEUP_TRAN, tran)}
+    record = {"wakeup_dc.dat": (WAKEUP_DC, dc), "wakeup_tran.dat": (WAKEUP_TRAN, tran)}
+    # the code ends peak higher than the default code, at 1.3 and 1.25 V (swapped by order)
+    for code, peak in zip(("0000", "1111"), ordered([1.3, 1.25], order)):
+        ends = {"time": time, **live(temp, time.size)}
+        ends |= {name: level + (peak - 1.1) * ramp for name, level in zip(NPN, ordered(np.linspace(0.6, 1.1, 5), order))}
+        record[f"wakeup_code_{code}.dat"] = (WAKEUP_CODE, ends)
+    return record
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -214,7 +221,9 @@ def test_wakeup_known_answer(tmp_path, order):
     figures = measure("wakeup", tmp_path, wakeup_record(order), COLD)
     assert figures == pytest.approx({"settle_us": max(settle), "settle_long_off_us": settle[0],
                                      "settle_short_off_us": settle[1], "valid_delay_us": 3.2,
-                                     "valid_off_max_v": 0.12, "valid_error_na": error, "vce_max_v": 1.2},
+                                     "valid_off_max_v": 0.12, "valid_error_na": error,
+                                     "vce_code_1000_v": 1.2, "vce_code_0000_v": 1.3 if order > 0 else 1.25,
+                                     "vce_code_1111_v": 1.25 if order > 0 else 1.3, "vce_max_v": 1.3},
                                     rel=1e-4, abs=1e-3)
 
 
@@ -243,8 +252,12 @@ def wakeup_valid_glitch(record):
     tran["v(valid)"][(tran["time"] > 20e-6) & (tran["time"] < 20.5e-6)] = 0.12
 
 
+def wakeup_code_end_dead(record):
+    record["wakeup_code_1111.dat"][1][E8][-1] = 0.0
+
+
 @pytest.mark.parametrize("spoil", [wakeup_tap, wakeup_ptat_end_of_first_window, wakeup_not_settled,
-                                   wakeup_valid_low_at_end, wakeup_valid_glitch])
+                                   wakeup_valid_low_at_end, wakeup_valid_glitch, wakeup_code_end_dead])
 def test_wakeup_dead(tmp_path, spoil):
     record = wakeup_record()
     spoil(record)
@@ -461,6 +474,7 @@ BAD_INPUT = [
     ("null", tempco_record, TT, "tempco.dat", "idiff"),
     ("wakeup", wakeup_record, COLD, "wakeup_tran.dat", "v(en)"),
     ("wakeup", wakeup_record, COLD, "wakeup_dc.dat", "kick"),
+    ("wakeup", wakeup_record, COLD, "wakeup_code_0000.dat", "v(xdut.xcore.rtop)"),
     ("loop", loop_record, TT, "loop_i_8_55.dat", "v(gx)"),
     ("loop", loop_record, TT, "loop_op_15_150.dat", "iptat"),
     ("power", power_record, TT, "power.dat", "idd_open"),
@@ -506,6 +520,7 @@ def test_sweep_too_short(tmp_path, bench, make, short):
 # vce.py
 
 VCE_CASES = ("fast", "slow", "dip")
+VCE_CODES = ("1000", "0000", "1111")
 VCE_DEVICES = ["q8_{}", "v(xdut_{}.vb)", "v(xdut_{}.nb)", "v(xdut_{}.vbe)", "v(xdut_{}.xcore.rtop)",
                "v(xdut_{}.xstartup.cs)"]
 VCE = ["time"] + [name.format(case) for case in VCE_CASES
@@ -515,34 +530,41 @@ VCE = ["time"] + [name.format(case) for case in VCE_CASES
 
 
 def vce_record(order=1, temp=-40.0, end=1.05e-3):
-    """Every collector settles at 0.6 V; one device of each case overshoots to its own peak."""
+    """Every collector settles at 0.6 V; one device of each case overshoots to its own peak, which the
+    code ends raise by 0.08 and 0.04 V (swapped by order)."""
     time = np.arange(0, end + 1e-9, 0.5e-6)
     bump = np.exp(-(((time - 100e-6) / 5e-6) ** 2))
     peaks = ordered([1.1, 0.9, 1.3], order)
-    values = {"time": time}
-    for index, case in enumerate(VCE_CASES):
-        for name in VCE_DEVICES:
-            values[name.format(case)] = np.full(time.size, 0.6)
-        values[VCE_DEVICES[(2, 4, 5)[index]].format(case)] = 0.6 + (peaks[index] - 0.6) * bump
-        values[f"v(xdut_{case}.xcore.e8)"] = np.full(time.size, float(v_ptat(temp)))
-        values[f"v(xdut_{case}.tap)"] = np.full(time.size, VBE_VOLTS + 1e-3)
-        values[f"v(xdut_{case}.vbe)"] = np.full(time.size, VBE_VOLTS)
-    return {"vce.dat": (VCE, values)}
+    record = {}
+    for code, offset in zip(VCE_CODES, [0.0, *ordered([0.08, 0.04], order)]):
+        values = {"time": time}
+        for index, case in enumerate(VCE_CASES):
+            for name in VCE_DEVICES:
+                values[name.format(case)] = np.full(time.size, 0.6)
+            values[VCE_DEVICES[(2, 4, 5)[index]].format(case)] = 0.6 + (peaks[index] + offset - 0.6) * bump
+            values[f"v(xdut_{case}.xcore.e8)"] = np.full(time.size, float(v_ptat(temp)))
+            values[f"v(xdut_{case}.tap)"] = np.full(time.size, VBE_VOLTS + 1e-3)
+            values[f"v(xdut_{case}.vbe)"] = np.full(time.size, VBE_VOLTS)
+        record[f"vce_{code}.dat"] = (VCE, values)
+    return record
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_vce_known_answer(tmp_path, order):
     figures = measure("vce", tmp_path, vce_record(order), COLD)
     peaks = ordered([1.1, 0.9, 1.3], order)
-    assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-3)
-    for case, peak in zip(VCE_CASES, peaks):
-        assert figures[f"vce_{case}_v"] == pytest.approx(peak, abs=1e-3)
+    assert figures["vce_max_v"] == pytest.approx(1.38, abs=1e-3)
+    for code, offset in zip(VCE_CODES, [0.0, *ordered([0.08, 0.04], order)]):
+        for case, peak in zip(VCE_CASES, peaks):
+            assert figures[f"vce_{case}_{code}_v"] == pytest.approx(peak + offset, abs=1e-3)
     assert figures["vce_fast_q8_v"] == pytest.approx(0.6)
+    assert figures["vce_dip_qs_v"] == pytest.approx(peaks[2], abs=1e-3)
 
 
-def test_vce_dead_at_the_end(tmp_path):
+@pytest.mark.parametrize("code", VCE_CODES)
+def test_vce_dead_at_the_end(tmp_path, code):
     record = vce_record()
-    record["vce.dat"][1]["v(xdut_dip.tap)"][-1] = VBE_VOLTS - 0.1
+    record[f"vce_{code}.dat"][1]["v(xdut_dip.tap)"][-1] = VBE_VOLTS - 0.1
     assert_dead("vce", tmp_path, record, COLD)
 
 
@@ -589,7 +611,8 @@ def test_psrr_dead(tmp_path):
 
 @pytest.mark.parametrize("how", ["missing", "text", "column"])
 @pytest.mark.parametrize("bench, make, corner, name, column", [
-    ("vce", vce_record, COLD, "vce.dat", "v(xdut_slow.nb)"),
+    ("vce", vce_record, COLD, "vce_1000.dat", "v(xdut_slow.nb)"),
+    ("vce", vce_record, COLD, "vce_1111.dat", "v(xdut_fast.tap)"),
     ("psrr", psrr_record, TT, "psrr_ac.dat", "hdiff"),
     ("psrr", psrr_record, TT, "psrr_tran.dat", "v(vdd)"),
 ])
