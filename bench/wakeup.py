@@ -34,15 +34,15 @@ def main():
         meas.live_in(tran, run.temp_c, slice(last, last + 1))
         settle.append(meas.settling_time(time[inside], idiff[inside], time[inside][0], final, TOLERANCE)
                       + time[inside][0] - start)
-        rises = meas.crossings(time[inside], valid[inside], half, rising=True)
-        falls = meas.crossings(time[inside], valid[inside], half, rising=False)
-        if valid[last] < half or len(rises) != 1 or len(falls):
+        rises = meas.crossings(time[inside], valid[inside], meas.VALID_HIGH_V, rising=True)
+        falls = meas.crossings(time[inside], valid[inside], meas.VALID_HIGH_V, rising=False)
+        if not meas.valid_high(valid[last:last + 1], run.vdd)[0] or len(rises) != 1 or len(falls):
             raise meas.RuleViolation(f"wakeup: VALID does not rise once and stay high in the window from {start:.3g} s "
                                      f"({len(rises)} rises, {len(falls)} falls)")
         delays.append(rises[0] - start)
 
     off = (time < ups[0]) | ((time > downs[0] + 0.2e-6) & (time < ups[1]))
-    error, _ = meas.error_while_high(time, idiff, final, valid, half)
+    error, _ = meas.error_while_high(time, idiff, final, valid, run.vdd)
     vce = max(float(np.max(tran[name])) for name in NPN_NODES)
 
     meas.figures([

@@ -29,7 +29,7 @@ from .report import figure, figures, format_value, worst, worst_abs
 from .sensor import Liveness, Run, check_live, crossings, live_in, ota_window, run_from_environment, run_post
 from .settle import settling_time
 from .spicedata import WrData, read_table, read_wrdata
-from .valid import error_while_high, settled_value
+from .valid import SUPPLY_FLOOR_V, VALID_HIGH_V, dip_start, error_while_high, settled_value, valid_high
 
 __all__ = [
     "Liveness",
@@ -44,6 +44,7 @@ __all__ = [
     "MeasureError",
     "RuleViolation",
     "WrData",
+    "dip_start",
     "error_while_high",
     "figure",
     "figures",
@@ -62,6 +63,9 @@ __all__ = [
     "read_table",
     "read_wrdata",
     "settled_value",
+    "SUPPLY_FLOOR_V",
+    "VALID_HIGH_V",
+    "valid_high",
     "settling_time",
     "startup_released",
     "tap_live",

@@ -78,30 +78,30 @@ def save(folder, record):
         write(folder / name, columns, values)
 
 
-def post(bench, folder, vdd, temp):
+def post(bench, folder, vdd, temp, args=()):
     env = os.environ | {"PYTHONPATH": ".", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd),
                         "SIGNOFF_TEMP": str(temp)}
-    done = subprocess.run([sys.executable, f"bench/{bench}.py"], cwd=ROOT, env=env, capture_output=True,
+    done = subprocess.run([sys.executable, f"bench/{bench}.py", *args], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=60)
     return done, {name: float(value) for name, value in FIGURE.findall(done.stdout)}
 
 
-def measure(bench, folder, record, corner):
+def measure(bench, folder, record, corner, args=()):
     save(folder, record)
-    done, figures = post(bench, folder, **corner)
+    done, figures = post(bench, folder, **corner, args=args)
     assert done.returncode == 0, done.stderr
     return figures
 
 
-def assert_dead(bench, folder, record, corner):
+def assert_dead(bench, folder, record, corner, args=()):
     save(folder, record)
-    done, figures = post(bench, folder, **corner)
+    done, figures = post(bench, folder, **corner, args=args)
     assert (done.returncode, figures) == (0, {}), done.stdout + done.stderr
     assert "not live" in done.stdout
 
 
-def assert_error(bench, folder, corner):
-    done, figures = post(bench, folder, **corner)
+def assert_error(bench, folder, corner, args=()):
+    done, figures = post(bench, folder, **corner, args=args)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "cannot measure" in done.stderr
 
@@ -211,9 +211,11 @@ def test_wakeup_known_answer(tmp_path, order):
     settle = ordered([TAU * math.log(6e-6 / 100e-9) * 1e6, TAU * math.log(1.5e-6 / 100e-9) * 1e6], order)
     # the first sample with VALID high is 10 ns after each rise; the larger error is the long-off window's
     error = 6e-6 * math.exp(-(3.2e-6 + 1e-8) / TAU) * 1e9
+    # VALID crosses its high level on a 20 ns edge from 0.05 V to VDD
+    delay = 3.2 - 0.01 + 0.02 * (0.8 - 0.05) / (3.0 - 0.05)
     figures = measure("wakeup", tmp_path, wakeup_record(order), COLD)
     assert figures == pytest.approx({"settle_us": max(settle), "settle_long_off_us": settle[0],
-                                     "settle_short_off_us": settle[1], "valid_delay_us": 3.2,
+                                     "settle_short_off_us": settle[1], "valid_delay_us": delay,
                                      "valid_off_max_v": 0.12, "valid_error_na": error, "vce_max_v": 1.2},
                                     rel=1e-4, abs=1e-3)
 
