@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := tsense_ptat tsense_bridge tsense_ota tsense_vbe2i
 
-.PHONY: all setup netlists schematics layout model test signoff transfer crossings plots records records-doc clean
+.PHONY: all setup netlists schematics layout model test signoff transfer crossings plots records records-doc model-transient clean
 
 all: netlists layout model
 
@@ -80,6 +80,14 @@ records: setup netlists layout model
 	-/usr/bin/time -f %e -o build/records/null_check.time signoff sim signoff/tsense.toml null \
 	  --samples 4 -j 4 --out build/records/null_check > build/records/null_check.log 2>&1
 	$(PYTHON) tools/records.py
+
+# outside CI: the model against the transistors on the wake-up and a supply dip (doc/model.rst).
+# The corners run one after another, and a failed corner is reported by tools/model_transient.py.
+model-transient: setup netlists model
+	@mkdir -p build/records
+	-signoff sim records/tsense_records.toml transient --corner tt,ss_cold,ff_hot -j 1 \
+	  --out build/records/transient > build/records/transient.log 2>&1
+	$(PYTHON) tools/model_transient.py
 
 # the record's tables and plot again from the runs already in build/records
 records-doc: setup

@@ -9,8 +9,8 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
     inout VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID;
     electrical VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID;
 
-    // wake-up and VALID state, 0 to 1
-    electrical wake, ready;
+    // wake-up, supply and VALID state (see the analog block)
+    electrical dead, wake, core, sag, supply, delay;
 
     // reference temperatures
     parameter real t_ref = 323.15 from (0:inf);             // K, 50 C, where the fit's polynomials are centred
@@ -47,22 +47,37 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
     parameter real g_outn = 1.00602e-09 from [0:inf);       // S, output conductance of OUTN
     parameter real v_out = 1.2;                             // V, output level at which the gains were taken
 
-    // pins and timing, not fitted: benches wakeup and pulls at tt, and the datasheet
+    // pins, not fitted: benches pulls and power at tt
     parameter real i_pull = 30e-9 from [0:inf);             // A, weak pulls of EN (down) and TRIM (1000), bench pulls
     parameter real v_pull = 0.1 from (0:inf);               // V, span over which a pull reaches its full current
     parameter real v_logic = 0.05 from (0:inf);             // V, width of the input thresholds at VDD/2
     parameter real i_dd_bias = 20e-6 from [0:inf);          // A, bench power's 61 uA at tt less the bridge's 41 uA
-    parameter real t_wake = 5.9e-6 from (0:inf);            // s, EN to the output within 100 nA (bench wakeup)
-    parameter real t_valid = 2.5e-6 from (0:inf);           // s, EN to VALID (bench wakeup)
-    parameter real t_off = 20e-9 from (0:inf);              // s, EN low or supply low to outputs off and VALID low
-    parameter real v_supply_valid = 2.9 from (0:inf);       // V, VALID needs VDD above this
     parameter real r_valid = 1e3 from (0:inf);              // Ohm, VALID driver
 
+    // wake-up, not fitted by bench model: the wake-up fit of bench transient at tt
+    parameter real t_dead = 0.673e-6 from (0:inf);          // s, EN to the first output current
+    parameter real t_core = 0.593e-6 from (0:inf);          // s, each of the core's two lags
+    parameter real i_kick = 186.6e-6;                       // A, start-up kick on I_diff, peak i_kick/e at t_dead + t_core
+    parameter real t_off = 20e-9 from (0:inf);              // s, EN low or supply low to outputs off
+    parameter real v_core = 1.1 from (0:inf);               // V, lowest VDD at which the core runs, bench valid_slow_ramp
+
+    // output below the supply floor, not fitted by bench model: bench valid_slow_ramp and valid_deep_dip at tt
+    parameter real v_out_floor = 2.615 from (0:inf);        // V, VDD under which the output departs
+    parameter real g_out_floor = 23.8e-6 from [0:inf);      // A/V, growth of I_diff below v_out_floor
+    parameter real v_out_knee = 18.4e-3 from (0:inf);       // V, softness of that knee
+    parameter real t_out_floor = 0.8e-6 from (0:inf);       // s, lag of the departure, bench valid_deep_dip
+
+    // VALID, not fitted by bench model: benches valid_slow_ramp, floor and wakeup
+    parameter real v_valid_rise = 1.967 from (0:inf);       // V, VDD at which the supply condition is met, rising
+    parameter real v_valid_fall = 1.9 from (0:inf);         // V, VDD at which it fails, falling
+    parameter real t_valid = 1.1e-6 from (0:inf);           // s, timer from all three conditions to VALID high
+    parameter real t_valid_fall = 20e-9 from (0:inf);       // s, a condition failing to VALID low
+
     real temp, vt, dt, leak;
-    real en_on, supply_ok, regulating, bit3, bit2, bit1, bit0, code;
+    real en_on, bit3, bit2, bit1, bit0, code;
     real r_ptat_t, r_ctat_t, i_ptat_ideal, i_p, vbe, v_tap, i_c;
-    real tau_wake, tau_ready, tau, ready_target;
-    real vdd;
+    real vdd, core_on, tau_dead, started, tau_core, kick, departure, supply_level, supply_ok, running, ready;
+    real tau_timer;
 
     analog begin
         temp = $temperature;
@@ -98,28 +113,47 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
         r_ctat_t = r_ctat * (1 + r_ctat_step * (code - 8)) * (1 + r_ctat_tc1 * dt + r_ctat_tc2 * dt * dt);
         i_c = v_tap / r_ctat_t + i_leak_ctat * leak;
 
-        // wake-up: the core's currents follow EN with a first-order lag; after t_wake they are
-        // within exp(-5) of their final value, under 100 nA for the largest output
-        tau_wake = t_wake / 5;
-        tau = t_off + (tau_wake - t_off) * en_on;
-        I(wake) <+ V(wake) - en_on;
-        I(wake) <+ tau * ddt(V(wake));
+        // dead time: a ramp to 4 that passes 1 after t_dead and drops within t_off when EN falls
+        core_on = en_on * 0.5 * (1 + tanh((vdd - v_core) / 0.02));
+        tau_dead = t_off + (t_dead / ln(4.0 / 3.0) - t_off) * core_on;
+        I(dead) <+ V(dead) - 4 * core_on;
+        I(dead) <+ tau_dead * ddt(V(dead));
+        started = core_on * 0.5 * (1 + tanh((V(dead) - 1) / 0.05));
+
+        // the core's currents follow two equal lags; the start-up kick is the difference of the two,
+        // which peaks at i_kick/e one t_core after the dead time and is gone at rest
+        tau_core = t_off + (t_core - t_off) * started;
+        I(wake) <+ V(wake) - started;
+        I(wake) <+ tau_core * ddt(V(wake));
+        I(core) <+ V(core) - V(wake);
+        I(core) <+ tau_core * ddt(V(core));
+        kick = i_kick * (V(wake) - V(core));
+
+        // output below the supply floor: a shift of I_diff that lags the supply
+        I(sag) <+ V(sag) - v_out_knee * ln(1 + exp((v_out_floor - vdd) / v_out_knee));
+        I(sag) <+ t_out_floor * ddt(V(sag));
+        departure = g_out_floor * V(sag) * V(core);
 
         // bridge
-        I(VDD, OUTP) <+ V(wake) * gain_outp_ptat * i_p;
-        I(OUTP, VSS) <+ V(wake) * (gain_outp_ctat * i_c + g_outp * (V(OUTP, VSS) - v_out));
-        I(VDD, OUTN) <+ V(wake) * gain_outn_ctat * i_c;
-        I(OUTN, VSS) <+ V(wake) * (gain_outn_ptat * i_p + g_outn * (V(OUTN, VSS) - v_out));
-        I(VDD, VSS) <+ V(wake) * i_dd_bias;
+        I(VDD, OUTP) <+ V(core) * gain_outp_ptat * i_p + kick + departure;
+        I(OUTP, VSS) <+ V(core) * (gain_outp_ctat * i_c + g_outp * (V(OUTP, VSS) - v_out));
+        I(VDD, OUTN) <+ V(core) * gain_outn_ctat * i_c;
+        I(OUTN, VSS) <+ V(core) * (gain_outn_ptat * i_p + g_outn * (V(OUTN, VSS) - v_out)) + kick + departure;
+        I(VDD, VSS) <+ V(core) * i_dd_bias;
 
-        // VALID: rises t_valid after EN once the core regulates and the supply is up, falls
-        // within t_off otherwise
-        regulating = 0.5 * (1 + tanh((V(wake) - 0.5) / 0.05));
-        supply_ok = 0.5 * (1 + tanh((vdd - v_supply_valid) / 0.02));
-        ready_target = en_on * regulating * supply_ok;
-        tau_ready = max(t_valid / ln(2) - tau_wake, t_off);
-        I(ready) <+ V(ready) - ready_target;
-        I(ready) <+ (t_off + (tau_ready - t_off) * ready_target) * ddt(V(ready));
-        I(VALID, VSS) <+ (V(VALID, VSS) - vdd * 0.5 * (1 + tanh((V(ready) - 0.5) / 0.05))) / r_valid;
+        // supply condition with hysteresis: met above v_valid_rise, lost below v_valid_fall
+        supply_level = v_valid_rise - (v_valid_rise - v_valid_fall) * V(supply);
+        I(supply) <+ V(supply) - 0.5 * (1 + tanh((vdd - supply_level) / 0.005));
+        I(supply) <+ t_off * ddt(V(supply));
+
+        // VALID: a timer that charges towards 4 while the core runs, EN is high and the supply is
+        // met, passes 1 after t_valid, and is emptied whenever one of the three fails
+        running = 0.5 * (1 + tanh((V(core) - 0.5) / 0.05));
+        supply_ok = 0.5 * (1 + tanh((V(supply) - 0.5) / 0.05));
+        ready = en_on * running * supply_ok;
+        tau_timer = t_valid_fall / ln(4.0) + (t_valid / ln(4.0 / 3.0) - t_valid_fall / ln(4.0)) * ready;
+        I(delay) <+ V(delay) - 4 * ready;
+        I(delay) <+ tau_timer * ddt(V(delay));
+        I(VALID, VSS) <+ (V(VALID, VSS) - vdd * 0.5 * (1 + tanh((V(delay) - 1) / 0.05))) / r_valid;
     end
 endmodule
