@@ -2,7 +2,8 @@
 and then a supply dip to 2.0 V. A record outside CI (make model-transient).
 
 The model's card is fitted at the corner as bench model fits it; its wake-up, supply floor and VALID
-parameters keep their defaults. The wake-up fit of the transistor run is printed beside them."""
+parameters keep their defaults. The same parameters fitted to the transistor run are printed beside
+them (fit_*), and they are where the defaults come from."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -10,11 +11,14 @@ from pathlib import Path
 import numpy as np
 
 import meas
-from meas import transient
+from meas import floor, transient
 from meas.wake import fit_wake
 
 BENCH = Path(__file__).resolve().parent
 LOAD_TAU = 10e3 * 10e-12
+
+# the floor's fit stops above the fold of the output near 1.7 V
+FLOOR_LOWEST_V = 1.9
 
 
 def model_bench():
@@ -43,17 +47,52 @@ def runs(bench, folder, header, netlist, card):
     return (meas.read_wrdata(folder / "circuit_transient.dat"), meas.read_wrdata(folder / "model_transient.dat"))
 
 
-def valid_figures(record, run):
-    time, vdd, valid = record["time"], record["v(vdd)"], record["v(valid)"]
+def windows(record, run):
+    """EN's rising edge, the dip's start and end, the slow ramp's start and bottom."""
+    time, vdd = record["time"], record["v(vdd)"]
     edge = meas.crossings(time, record["v(en)"], run.vdd / 2, rising=True)
     if len(edge) != 1:
         raise meas.MeasureError(f"transient: expected one EN rising edge, found {len(edge)}")
     start = meas.dip_start(time, vdd, run.vdd)
     end = transient.dip_end(time, vdd, run.vdd, start)
-    return {"edge": edge[0], "start": start, "end": end,
-            "delay": transient.valid_delay(time, valid, vdd, edge[0]),
-            "in_dip": transient.time_high(time, valid, vdd, start, end),
-            "after_dip": transient.high_again(time, valid, vdd, end)}
+    later = time > end
+    ramp = meas.dip_start(time[later], vdd[later], run.vdd)
+    bottom = float(time[np.argmin(vdd)])
+    return {"edge": float(edge[0]), "start": start, "end": end, "ramp": ramp, "bottom": bottom, "stop": float(time[-1])}
+
+
+def valid_figures(record, at):
+    time, vdd, valid = record["time"], record["v(vdd)"], record["v(valid)"]
+    fall, rise = transient.supply_levels(time, valid, vdd, at["ramp"], at["stop"])
+    return {"delay": transient.valid_delay(time, valid, vdd, at["edge"]),
+            "in_dip": transient.time_high(time, valid, vdd, at["start"], at["end"]),
+            "after_dip": transient.high_again(time, valid, vdd, at["end"], at["ramp"]),
+            "fall": fall, "rise": rise}
+
+
+def fits(circuit, at):
+    """The wake-up, the supply floor and its lags fitted to the transistor run, as the model takes them."""
+    time, vdd, idiff = circuit["time"], circuit["v(vdd)"], circuit["idiff"]
+    final = float(np.interp(at["start"], time, idiff))
+    wake = time < at["start"]
+    kick = fit_wake(time[wake], idiff[wake], at["edge"], final, LOAD_TAU)
+    falling = (time >= at["ramp"]) & (time <= at["bottom"])
+    static = floor.fit_floor(vdd[falling], idiff[falling], final, FLOOR_LOWEST_V)
+    dip = (time >= at["start"] - 1e-6) & (time < at["ramp"])
+    lags = floor.fit_floor_lags(time[dip], vdd[dip], idiff[dip], final, static, LOAD_TAU)
+    return [
+        ("fit_dead_us", kick.dead * 1e6),
+        ("fit_core_us", kick.tau * 1e6),
+        ("fit_kick_ua", kick.kick * 1e6),
+        ("fit_wake_worst_ua", kick.worst * 1e6),
+        ("fit_floor_v", static.v_floor),
+        ("fit_floor_slope_ua_per_v", static.slope * 1e6),
+        ("fit_floor_knee_mv", static.knee * 1e3),
+        ("fit_floor_worst_ua", static.worst * 1e6),
+        ("fit_floor_build_us", lags.build * 1e6),
+        ("fit_floor_recover_us", lags.recover * 1e6),
+        ("fit_floor_lag_worst_ua", lags.worst * 1e6),
+    ]
 
 
 def main():
@@ -66,39 +105,30 @@ def main():
     parameters, _ = bench.fit_blocks(core, resistor_temp, resistance, leakage, per_code, gains, conductance)
     circuit, model = runs(bench, folder, header, netlist, bench.model_card(parameters))
 
-    # the transistors are shown live at the end of the wake-up and at the end of the run
-    circuit_valid = valid_figures(circuit, run)
-    before_dip = int(np.flatnonzero(circuit["time"] < circuit_valid["start"])[-1])
-    meas.live_in(circuit, run.temp_c, slice(before_dip, before_dip + 1))
+    # the transistors are shown live at rest before the dip and at the end of the run
+    at = windows(circuit, run)
+    rest = int(np.flatnonzero(circuit["time"] < at["start"])[-1])
+    meas.live_in(circuit, run.temp_c, slice(rest, rest + 1))
     meas.live_in(circuit, run.temp_c, slice(-1, None))
-    model_valid = valid_figures(model, run)
+    circuit_valid, model_valid = valid_figures(circuit, at), valid_figures(model, at)
 
     records = [{"t": record["time"], "y": record["idiff"], "valid": record["v(valid)"], "vdd": record["v(vdd)"]}
                for record in (circuit, model)]
-    start, end = circuit_valid["start"], circuit["time"][-1]
-    wake, wake_at = transient.worst_difference(*records, circuit_valid["edge"], start)
-    dip, dip_at = transient.worst_difference(*records, start, end)
+    differences = []
+    for name, first, last in (("wake", "edge", "start"), ("dip", "start", "ramp"), ("ramp", "ramp", "stop")):
+        worst, when = transient.worst_difference(*records, at[first], at[last])
+        differences += [(f"{name}_difference_na", worst * 1e9), (f"{name}_difference_at_us", when * 1e6)]
 
-    final = float(circuit["idiff"][before_dip])
-    inside = circuit["time"] < start
-    fit = fit_wake(circuit["time"][inside], circuit["idiff"][inside], circuit_valid["edge"], final, LOAD_TAU)
-
+    sides = (("circuit", circuit_valid), ("model", model_valid))
     meas.figures([
-        ("circuit_delay_us", circuit_valid["delay"] * 1e6),
-        ("model_delay_us", model_valid["delay"] * 1e6),
-        ("dip_length_us", (circuit_valid["end"] - circuit_valid["start"]) * 1e6),
-        ("circuit_dip_high_us", circuit_valid["in_dip"] * 1e6),
-        ("model_dip_high_us", model_valid["in_dip"] * 1e6),
-        ("circuit_after_dip_us", circuit_valid["after_dip"] * 1e6),
-        ("model_after_dip_us", model_valid["after_dip"] * 1e6),
-        ("wake_difference_na", wake * 1e9),
-        ("wake_difference_at_us", wake_at * 1e6),
-        ("dip_difference_na", dip * 1e9),
-        ("dip_difference_at_us", dip_at * 1e6),
-        ("fit_dead_us", fit.dead * 1e6),
-        ("fit_core_us", fit.tau * 1e6),
-        ("fit_kick_ua", fit.kick * 1e6),
-        ("fit_worst_ua", fit.worst * 1e6),
+        *((f"{side}_delay_us", values["delay"] * 1e6) for side, values in sides),
+        ("dip_length_us", (at["end"] - at["start"]) * 1e6),
+        *((f"{side}_dip_high_us", values["in_dip"] * 1e6) for side, values in sides),
+        *((f"{side}_after_dip_us", values["after_dip"] * 1e6) for side, values in sides),
+        *((f"{side}_valid_fall_v", values["fall"]) for side, values in sides),
+        *((f"{side}_valid_rise_v", values["rise"]) for side, values in sides),
+        *differences,
+        *fits(circuit, at),
     ])
 
 

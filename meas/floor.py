@@ -60,3 +60,56 @@ def fit_floor(vdd, idiff, final, lowest):
         raise MeasureError(f"{where}: the fit did not converge ({solution.message})")
     v_floor, slope, knee = solution.x
     return FloorFit(float(v_floor), float(slope), float(abs(knee) + 1e-4), float(np.max(np.abs(solution.fun)) * scale))
+
+
+class FloorLags(NamedTuple):
+    build: float
+    recover: float
+    worst: float
+
+
+LAG_STEP = 5e-9
+
+
+def floor_response(t, vdd, final, floor, build, recover, load_tau):
+    """I_diff through a supply dip: final plus the floor's shift, which follows the supply with the
+    lag build while it grows and recover while it shrinks, seen through the load's RC (load_tau).
+    t starts at rest above the floor."""
+    where = "floor_response"
+    t = real_vector(where, "t", t, 2)
+    vdd = real_vector(where, "vdd", vdd, 2)
+    same_length(where, t=t, vdd=vdd)
+    if min(build, recover, load_tau) <= 0:
+        raise MeasureError(f"{where}: the lags must be > 0, got {build:.4g}, {recover:.4g}, {load_tau:.4g}")
+    grid = np.arange(t[0], t[-1] + LAG_STEP, LAG_STEP)
+    target = floor.knee * np.logaddexp(0.0, (floor.v_floor - np.interp(grid, t, vdd)) / floor.knee)
+    grow, shrink, settle = (1 - np.exp(-LAG_STEP / tau) for tau in (build, recover, load_tau))
+    sag, output = 0.0, np.empty(grid.size)
+    seen = final
+    for index, level in enumerate(target):
+        sag += (grow if level > sag else shrink) * (level - sag)
+        seen += settle * (final + floor.slope * sag - seen)
+        output[index] = seen
+    return np.interp(t, grid, output)
+
+
+def fit_floor_lags(t, vdd, idiff, final, floor, load_tau):
+    """The build and recover lags of floor_response fitted to a record of one supply dip that
+    starts and ends at rest above the floor, with the largest residual."""
+    where = "fit_floor_lags"
+    t = real_vector(where, "t", t, 10)
+    idiff = real_vector(where, "idiff", idiff, 10)
+    same_length(where, t=t, idiff=idiff)
+    final = real_scalar(where, "final", final)
+    scale = float(np.max(np.abs(idiff - final)))
+    if scale <= 0:
+        raise MeasureError(f"{where}: the output does not move in the dip, so there is no lag to fit")
+
+    def residual(p):
+        return (floor_response(t, vdd, final, floor, np.exp(p[0]), np.exp(p[1]), load_tau) - idiff) / scale
+
+    solution = optimize.least_squares(residual, [np.log(1e-6), np.log(1e-6)], max_nfev=200)
+    if not solution.success:
+        raise MeasureError(f"{where}: the fit did not converge ({solution.message})")
+    return FloorLags(float(np.exp(solution.x[0])), float(np.exp(solution.x[1])),
+                     float(np.max(np.abs(solution.fun)) * scale))

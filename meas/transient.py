@@ -67,17 +67,32 @@ def time_high(t, valid, vdd, start, stop):
     return float(np.count_nonzero(_high_on(grid, t, vectors["valid"], vectors["vdd"])) * GRID_STEP)
 
 
-def high_again(t, valid, vdd, after):
-    """Time from after until VALID counts as high for the rest of the record: zero when it is high
-    from after on. Raises RuleViolation when it is low at the end of the record."""
+def high_again(t, valid, vdd, after, stop):
+    """Time from after until VALID counts as high through stop: zero when it is high from after on.
+    Raises RuleViolation when it is low at stop."""
     where = "high_again"
     t, vectors = _record(where, t, valid=valid, vdd=vdd)
-    grid = _window(where, t, after, t[-1])
+    grid = _window(where, t, after, stop)
     high = _high_on(grid, t, vectors["valid"], vectors["vdd"])
     if not high[-1]:
-        raise RuleViolation(f"{where}: VALID is low at the end of the record")
+        raise RuleViolation(f"{where}: VALID is low at {stop:.6g} s")
     low = np.flatnonzero(~high)
     return 0.0 if low.size == 0 else float(grid[low[-1] + 1] - after)
+
+
+def supply_levels(t, valid, vdd, start, stop):
+    """VDD where VALID first stops counting as high after start, and where it last starts again
+    before stop, on a slow supply ramp down and back up. Raises RuleViolation when VALID does not
+    fall and come back in that window."""
+    where = "supply_levels"
+    t, vectors = _record(where, t, valid=valid, vdd=vdd)
+    grid = _window(where, t, start, stop)
+    supply = np.interp(grid, t, vectors["vdd"])
+    high = valid_high(np.interp(grid, t, vectors["valid"]), supply)
+    falls, rises = np.flatnonzero(high[:-1] & ~high[1:]), np.flatnonzero(~high[:-1] & high[1:])
+    if not high[0] or not high[-1] or falls.size == 0:
+        raise RuleViolation(f"{where}: VALID does not fall and come back between {start:.6g} and {stop:.6g} s")
+    return float(supply[falls[0] + 1]), float(supply[rises[-1] + 1])
 
 
 def worst_difference(first, second, start, stop):

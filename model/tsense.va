@@ -62,22 +62,23 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
     parameter real v_core = 1.1 from (0:inf);               // V, lowest VDD at which the core runs, bench valid_slow_ramp
 
     // output below the supply floor, not fitted by bench model: bench valid_slow_ramp and valid_deep_dip at tt
-    parameter real v_out_floor = 2.615 from (0:inf);        // V, VDD under which the output departs
+    parameter real v_out_floor = 2.609 from (0:inf);        // V, VDD under which the output departs
     parameter real g_out_floor = 23.8e-6 from [0:inf);      // A/V, growth of I_diff below v_out_floor
-    parameter real v_out_knee = 18.4e-3 from (0:inf);       // V, softness of that knee
-    parameter real t_out_floor = 0.8e-6 from (0:inf);       // s, lag of the departure, bench valid_deep_dip
+    parameter real v_out_knee = 16.8e-3 from (0:inf);       // V, softness of that knee
+    parameter real t_out_build = 0.922e-6 from (0:inf);     // s, lag of the departure while it grows
+    parameter real t_out_recover = 2.65e-6 from (0:inf);    // s, lag of the departure while it shrinks
 
     // VALID, not fitted by bench model: benches valid_slow_ramp, floor and wakeup
     parameter real v_valid_rise = 1.967 from (0:inf);       // V, VDD at which the supply condition is met, rising
-    parameter real v_valid_fall = 1.9 from (0:inf);         // V, VDD at which it fails, falling
-    parameter real t_valid = 1.1e-6 from (0:inf);           // s, timer from all three conditions to VALID high
+    parameter real v_valid_fall = 1.953 from (0:inf);       // V, VDD at which it fails, falling
+    parameter real t_valid = 0.867e-6 from (0:inf);         // s, timer from all three conditions to VALID high
     parameter real t_valid_fall = 20e-9 from (0:inf);       // s, a condition failing to VALID low
 
     real temp, vt, dt, leak;
     real en_on, bit3, bit2, bit1, bit0, code;
     real r_ptat_t, r_ctat_t, i_ptat_ideal, i_p, vbe, v_tap, i_c;
-    real vdd, core_on, tau_dead, started, tau_core, kick, departure, supply_level, supply_ok, running, ready;
-    real tau_timer;
+    real vdd, core_on, started, tau_core, kick, departure, supply_level, supply_ok, running, ready;
+    real depth, tau_sag;
 
     analog begin
         temp = $temperature;
@@ -113,12 +114,14 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
         r_ctat_t = r_ctat * (1 + r_ctat_step * (code - 8)) * (1 + r_ctat_tc1 * dt + r_ctat_tc2 * dt * dt);
         i_c = v_tap / r_ctat_t + i_leak_ctat * leak;
 
-        // dead time: a ramp to 4 that passes 1 after t_dead and drops within t_off when EN falls
+        // dead time: a state that charges towards 4 while the core is enabled, passes 1 after
+        // t_dead, and is emptied within t_off otherwise; charge and discharge are kept apart, so
+        // that a partly met condition gives no head start
         core_on = en_on * 0.5 * (1 + tanh((vdd - v_core) / 0.02));
-        tau_dead = t_off + (t_dead / ln(4.0 / 3.0) - t_off) * core_on;
-        I(dead) <+ V(dead) - 4 * core_on;
-        I(dead) <+ tau_dead * ddt(V(dead));
-        started = core_on * 0.5 * (1 + tanh((V(dead) - 1) / 0.05));
+        I(dead) <+ t_dead * ddt(V(dead));
+        I(dead) <+ -core_on * (4 - V(dead)) * ln(4.0 / 3.0);
+        I(dead) <+ (1 - core_on) * V(dead) * t_dead / t_off;
+        started = core_on * 0.5 * (1 + tanh((V(dead) - 1) / 0.01));
 
         // the core's currents follow two equal lags; the start-up kick is the difference of the two,
         // which peaks at i_kick/e one t_core after the dead time and is gone at rest
@@ -129,9 +132,13 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
         I(core) <+ tau_core * ddt(V(core));
         kick = i_kick * (V(wake) - V(core));
 
-        // output below the supply floor: a shift of I_diff that lags the supply
-        I(sag) <+ V(sag) - v_out_knee * ln(1 + exp((v_out_floor - vdd) / v_out_knee));
-        I(sag) <+ t_out_floor * ddt(V(sag));
+        // output below the supply floor: a shift of I_diff that follows the supply's depth below
+        // v_out_floor, faster as it grows than as it shrinks
+        depth = (v_out_floor - vdd) / v_out_knee;
+        depth = v_out_knee * (depth > 30 ? depth : ln(1 + exp(depth)));
+        tau_sag = t_out_recover + (t_out_build - t_out_recover) * 0.5 * (1 + tanh((depth - V(sag)) / 1e-3));
+        I(sag) <+ V(sag) - depth;
+        I(sag) <+ tau_sag * ddt(V(sag));
         departure = g_out_floor * V(sag) * V(core);
 
         // bridge
@@ -143,17 +150,17 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
 
         // supply condition with hysteresis: met above v_valid_rise, lost below v_valid_fall
         supply_level = v_valid_rise - (v_valid_rise - v_valid_fall) * V(supply);
-        I(supply) <+ V(supply) - 0.5 * (1 + tanh((vdd - supply_level) / 0.005));
+        I(supply) <+ V(supply) - 0.5 * (1 + tanh((vdd - supply_level) / 1e-3));
         I(supply) <+ t_off * ddt(V(supply));
 
         // VALID: a timer that charges towards 4 while the core runs, EN is high and the supply is
         // met, passes 1 after t_valid, and is emptied whenever one of the three fails
-        running = 0.5 * (1 + tanh((V(core) - 0.5) / 0.05));
-        supply_ok = 0.5 * (1 + tanh((V(supply) - 0.5) / 0.05));
+        running = 0.5 * (1 + tanh((V(core) - 0.5) / 0.01));
+        supply_ok = 0.5 * (1 + tanh((V(supply) - 0.5) / 0.01));
         ready = en_on * running * supply_ok;
-        tau_timer = t_valid_fall / ln(4.0) + (t_valid / ln(4.0 / 3.0) - t_valid_fall / ln(4.0)) * ready;
-        I(delay) <+ V(delay) - 4 * ready;
-        I(delay) <+ tau_timer * ddt(V(delay));
+        I(delay) <+ t_valid * ddt(V(delay));
+        I(delay) <+ -ready * (4 - V(delay)) * ln(4.0 / 3.0);
+        I(delay) <+ (1 - ready) * V(delay) * t_valid * ln(4.0) / t_valid_fall;
         I(VALID, VSS) <+ (V(VALID, VSS) - vdd * 0.5 * (1 + tanh((V(delay) - 1) / 0.05))) / r_valid;
     end
 endmodule

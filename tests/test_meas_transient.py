@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from meas import MeasureError, RuleViolation
-from meas.transient import dip_end, high_again, time_high, valid_delay, worst_difference
+from meas.transient import dip_end, high_again, supply_levels, time_high, valid_delay, worst_difference
 
 T = np.linspace(0, 100e-6, 10001)
 FLAT = np.full_like(T, 3.3)
@@ -47,7 +47,7 @@ def test_dip_end_is_where_the_supply_is_back():
 def test_time_high_in_the_dip_and_high_again_after(edges, high, again):
     valid = steps(*edges)
     assert time_high(T, valid, VDD, 40e-6, 47e-6) == pytest.approx(high, abs=20e-9)
-    assert high_again(T, valid, VDD, 47e-6) == pytest.approx(again, abs=20e-9)
+    assert high_again(T, valid, VDD, 47e-6, 100e-6) == pytest.approx(again, abs=20e-9)
 
 
 def test_time_high_needs_the_supply_past_its_floor():
@@ -57,7 +57,26 @@ def test_time_high_needs_the_supply_past_its_floor():
 
 def test_high_again_refuses_valid_low_at_the_end():
     with pytest.raises(RuleViolation):
-        high_again(T, steps(0, 90e-6), VDD, 47e-6)
+        high_again(T, steps(0, 90e-6), VDD, 47e-6, 95e-6)
+    assert high_again(T, steps(0, 90e-6), VDD, 47e-6, 85e-6) == 0.0
+
+
+RAMP = np.interp(T, [0, 10e-6, 50e-6, 90e-6], [3.3, 3.3, 1.7, 3.3])
+
+
+@pytest.mark.parametrize("fall, rise", [(1.95, 1.97), (2.2, 2.0)])
+def test_supply_levels_on_a_slow_ramp(fall, rise):
+    valid = np.where(((T < 50e-6) & (RAMP > fall)) | ((T >= 50e-6) & (RAMP > rise)), RAMP, 0.0)
+    low, high = supply_levels(T, valid, RAMP, 5e-6, 100e-6)
+    assert low == pytest.approx(fall, abs=5e-3)
+    assert high == pytest.approx(rise, abs=5e-3)
+
+
+def test_supply_levels_refuse_valid_that_never_falls():
+    with pytest.raises(RuleViolation):
+        supply_levels(T, RAMP, RAMP, 5e-6, 100e-6)
+    with pytest.raises(RuleViolation):
+        supply_levels(T, np.where(T < 50e-6, RAMP, 0.0), RAMP, 5e-6, 100e-6)
 
 
 def run(offsets, valid_edges=(2e-6, 1)):

@@ -82,3 +82,70 @@ def test_disabled_model_is_off_with_valid_low(tmp_path):
     record = run(tmp_path, 0, "")
     assert np.all(np.abs(record["idiff"]) < 1e-12)
     assert np.all(record["v(valid)"] < 0.1)
+
+
+TIMING = {"t_dead": 1e-6, "t_core": 1e-6, "i_kick": 100e-6, "t_valid": 5e-6, "t_valid_fall": 20e-9,
+          "v_valid_rise": 2.9, "v_valid_fall": 2.8, "v_out_floor": 2.5, "g_out_floor": 10e-6, "v_out_knee": 0.01,
+          "t_out_build": 1e-6, "t_out_recover": 2e-6, "v_core": 1.1}
+
+
+def transient(tmp_path, supply, stop):
+    card = " ".join(f"{name}={value:g}" for name, value in (CARD | TIMING).items())
+    deck = f"""tsense model timing test
+VDD vdd 0 PWL({supply})
+VEN en 0 PWL(0 0 1u 0 1.001u 3.3)
+N1 vdd 0 en t3 t2 t1 t0 outp outn valid tsense_card
+.model tsense_card tsense {card}
+VLOAD vl 0 1.2
+RLP outp vl 10k
+RLN outn vl 10k
+.control
+pre_osdi {OSDI}
+set wr_singlescale
+set wr_vecnames
+tran 5n {stop}
+let idiff = (v(outp) - v(outn)) / 20e3
+wrdata out.dat v(vdd) idiff v(valid)
+.endc
+.end
+"""
+    (tmp_path / "test.sp").write_text(deck, encoding="ascii")
+    subprocess.run(["ngspice", "-b", "test.sp"], cwd=tmp_path, check=True, capture_output=True)
+    return read_wrdata(tmp_path / "out.dat")
+
+
+def edges(record, rising):
+    high = record["v(valid)"] > 1.65
+    index = np.flatnonzero(~high[:-1] & high[1:] if rising else high[:-1] & ~high[1:])
+    return record["time"][index + 1]
+
+
+def test_wake_up_kick_and_valid_timer(tmp_path):
+    record = transient(tmp_path, "0 3.3", 30e-6)
+    time, idiff = record["time"], record["idiff"]
+    final = expected_idiff(27.0, 8)
+    assert np.all(np.abs(idiff[time < 1.9e-6]) < 1e-9)
+    # the kick peaks one t_core after the dead time, at i_kick/e above the core's share then
+    peak = int(np.argmax(idiff))
+    assert time[peak] == pytest.approx(3.0e-6, abs=0.1e-6)
+    assert idiff[peak] == pytest.approx(100e-6 / np.e + final * (1 - 2 / np.e), rel=0.02)
+    assert idiff[-1] == pytest.approx(final, rel=1e-3)
+    # VALID: the core past half way (x = 1.678 after the dead time), then t_valid
+    assert list(edges(record, True)) == pytest.approx([1e-6 + 1e-6 + 1.678e-6 + 5e-6], abs=0.1e-6)
+
+
+@pytest.mark.parametrize("low, falls", [(2.85, False), (2.3, True)])
+def test_valid_floor_with_hysteresis_and_timer_restart(tmp_path, low, falls):
+    supply = f"0 3.3 20u 3.3 20.1u {low} 25u {low} 25.1u 3.3"
+    record = transient(tmp_path, supply, 45e-6)
+    if not falls:
+        assert len(edges(record, False)) == 0
+        return
+    # falls once VDD passes v_valid_fall, rises t_valid after it is back above v_valid_rise
+    drop = 20e-6 + 0.1e-6 * (3.3 - 2.8) / (3.3 - low)
+    back = 25e-6 + 0.1e-6 * (2.9 - low) / (3.3 - low)
+    assert list(edges(record, False)) == pytest.approx([drop], abs=0.05e-6)
+    assert edges(record, True)[-1] == pytest.approx(back + 5e-6, abs=0.1e-6)
+    # the output below v_out_floor departs by g_out_floor per volt after t_out_build
+    at = np.argmin(np.abs(record["time"] - 25e-6))
+    assert record["idiff"][at] - expected_idiff(27.0, 8) == pytest.approx(10e-6 * (2.5 - low) * (1 - np.exp(-4.9)), rel=0.02)
