@@ -116,8 +116,8 @@ its layout with the start-up and power-down cells as schematics).
        but left the DC benches without an operating point, also with resistor loads
        (doc/design_notes.rst).
      - Own rows valid_wake, valid_fast_ramp, valid_slow_ramp, valid_shallow_dip and valid_deep_dip
-       (at most 100 nA from the final output while VALID is high, every corner), unmet at 13 to
-       63 µA and listed in signoff/pending; row valid_delay met at 2.4 to 3.0 µs (CI run).
+       (at most 100 nA from the final output while VALID is high, every corner), unmet at 0.70 to
+       63 µA (single-corner runs) and listed in signoff/pending; row valid_delay met at 2.4 to 3.0 µs (CI run).
    * - D2
      - On a 1 µs supply ramp with EN high the pass-gate capacitor to VSS held the gate low while PG_C
        rose, so the pass PMOS turned fully on and RTOP (the leakage-matching npn's VCE) reached

@@ -40,15 +40,55 @@ from VBE by the OTA's systematic offset, 0.1 to 1.0 mV from -40 to 150 °C, whic
 reading at the hot end, so the model keeps it.
 
 EN and the TRIM pins switch at VDD/2 through smooth steps, and their weak pulls (30 nA at tt, bench
-pulls in the CI run) hold EN low and an open TRIM at 1000. The core's currents follow EN through a
-first-order lag whose time constant is a fifth of the wake-up time, so that after t_wake the output
-is within e^-5 of its final value (under 100 nA for the largest output). VALID has a lag of its
-own, which starts once the core's lag is past half way and VDD is above 2.9 V, so that VALID rises
-about t_valid after EN (2.3 µs for the default 2.5 µs, in a transient of the model alone at 3.3 V),
-and it falls within 20 ns when EN falls or the supply drops. The wake-up state and VALID are
-internal nodes with ddt only, because OpenVAF compiles cross, timer, transition and absdelay but
-gets them wrong. The EN Schmitt trigger's hysteresis, the supply dependence of the output and every
-mismatch are not modelled.
+pulls in the CI run) hold EN low and an open TRIM at 1000. The EN Schmitt trigger's hysteresis and
+every mismatch are not modelled.
+
+Wake-up, supply floor and VALID
+-------------------------------
+
+The model draws the wake-up, the output below the supply range and VALID with six internal nodes
+that carry ddt only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets
+them wrong. Each is a state from 0 to 1 (or a voltage, for the two timers and the floor):
+
+.. code-block:: text
+
+   enabled     = EN high and VDD > v_core
+   dead        charges towards 4 while enabled, passes 1 after t_dead, empties within t_off
+   started     = enabled and dead > 1
+   wake, core  two lags of t_core each, wake following started and core following wake
+   I_P, I_C    scale with core
+   kick        = i_kick (wake - core), added to I_diff
+   depth       = v_out_knee ln(1 + exp((v_out_floor - VDD) / v_out_knee))
+   sag         follows depth with t_out_build while it grows and t_out_recover while it shrinks
+   departure   = g_out_floor sag core, added to I_diff
+   supply      met once VDD > v_valid_rise, lost once VDD < v_valid_fall
+   ready       = EN high and core > 0.5 and supply met
+   timer       charges towards 4 while ready, passes 1 after t_valid, empties within t_valid_fall
+   VALID       = VDD when timer > 1, else 0, through r_valid
+
+After EN rises, nothing moves for t_dead. The core's currents then rise through two equal lags,
+and the start-up kick is the difference of the two lags, x e^-x with x = (t - t_dead) / t_core,
+which peaks at i_kick/e one t_core after the dead time and is gone at rest. This is the overshoot
+of the transistors (+64 µA on I_diff at 2.3 µs at tt), which a first-order lag does not have.
+Their undershoot of about 0.8 µA below the final value near 5 µs and its slow return over the
+next 8 µs are not drawn. VALID rises t_dead + 1.68 t_core + t_valid after EN, once the core is past
+half way and the timer has run, and falls within t_valid_fall of any of the three conditions
+failing. The timer and the dead time charge and discharge through separate terms, so a condition
+that is only partly met (a smooth step near its edge) gives them no head start.
+
+Below v_out_floor the transistors' I_diff rises by about 24 µA/V at tt, to +11.7 µA at 2.0 V, and
+it does so with a lag: it builds with about 0.9 µs and recovers with about 2.7 µs once the supply
+is back. The model draws this with the sag state. Below about 1.7 V the transistors' output folds
+back, and below 1.1 V (v_core) the core stops. The model keeps the shift growing down to v_core, so
+it is not meant below about 1.8 V.
+
+The three conditions of VALID are those of the rebuilt start-up cell: the core running (the
+start-up let go), EN high, and VDD above a floor with hysteresis. Today's circuit has no supply
+floor of its own. Its VALID is the start-up detector, which lets go at about 1.97 V on a rising
+supply and falls at about 1.95 V on a falling one at tt, and that is what the defaults hold. Once
+the rebuilt cell is in, v_valid_rise and v_valid_fall come from bench floor (near 2.85 V) and
+t_valid from bench wakeup (valid_delay_us, 10 to 15 µs), and the model then follows the circuit
+with new values and the same equations.
 
 Parameters
 ----------
@@ -103,14 +143,61 @@ extracted core).
      - S
      - 1.01e-9, 1.01e-9
      - bridge runs, outputs at 1.2 and 1.3 V
-   * - t_wake, t_valid
-     - s
-     - 5.9e-6, 2.5e-6
-     - not fitted: bench wakeup at tt
    * - i_dd_bias
      - A
      - 20e-6
      - not fitted: bench power's 61 µA at tt less the bridge's outputs
+
+The wake-up, floor and VALID parameters are not fitted by bench model, so each corner's card keeps
+the tt values below. Bench transient (``make model-transient``, see below)
+fits the same quantities to the transistor run at every corner and prints them as fit_* figures,
+and the defaults are its tt figures. Views are transistors with the core extracted and the
+start-up and power-down cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - tt
+     - from today
+     - from, once VALID is rebuilt
+   * - t_dead, t_core, i_kick
+     - s, s, A
+     - 0.673e-6, 0.593e-6, 186.6e-6
+     - bench transient, fit_dead_us, fit_core_us, fit_kick_ua (meas.wake)
+     - the same
+   * - v_core
+     - V
+     - 1.1
+     - bench valid_slow_ramp, where I_diff leaves zero on the 1 ms ramp
+     - the same
+   * - v_out_floor, g_out_floor, v_out_knee
+     - V, A/V, V
+     - 2.609, 23.8e-6, 16.8e-3
+     - bench transient, fit_floor_v, fit_floor_slope_ua_per_v, fit_floor_knee_mv on the slow ramp
+       down (meas.floor)
+     - the same
+   * - t_out_build, t_out_recover
+     - s, s
+     - 0.922e-6, 2.65e-6
+     - bench transient, fit_floor_build_us, fit_floor_recover_us on the dip
+     - the same
+   * - v_valid_rise, v_valid_fall
+     - V, V
+     - 1.967, 1.953
+     - bench transient, circuit_valid_rise_v and circuit_valid_fall_v (the start-up detector)
+     - bench floor, the floor on the rising and falling supply
+   * - t_valid
+     - s
+     - 0.867e-6
+     - set so that model_delay_us equals circuit_delay_us of bench transient (2.50 µs)
+     - bench wakeup, valid_delay_us less t_dead and 1.68 t_core
+   * - t_valid_fall, t_off
+     - s, s
+     - 20e-9, 20e-9
+     - not fitted: VALID and the output follow EN falling within tens of ns (bench wakeup)
+     - t_valid_fall from bench floor (about 1 µs)
 
 Block runs
 ----------

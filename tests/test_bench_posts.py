@@ -245,8 +245,14 @@ def wakeup_valid_glitch(record):
     tran["v(valid)"][(tran["time"] > 20e-6) & (tran["time"] < 20.5e-6)] = 0.12
 
 
+def wakeup_valid_readable_while_off(record):
+    """1.0 V is under half of VDD but above the 0.8 V that a receiver could read as high."""
+    tran = record["wakeup_tran.dat"][1]
+    tran["v(valid)"][tran["time"] <= WAKEUP_EDGES[0] + 1e-7] = 1.0
+
+
 @pytest.mark.parametrize("spoil", [wakeup_tap, wakeup_ptat_end_of_first_window, wakeup_not_settled,
-                                   wakeup_valid_low_at_end, wakeup_valid_glitch])
+                                   wakeup_valid_low_at_end, wakeup_valid_glitch, wakeup_valid_readable_while_off])
 def test_wakeup_dead(tmp_path, spoil):
     record = wakeup_record()
     spoil(record)

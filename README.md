@@ -56,7 +56,7 @@ bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 | null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.06 °C | core extracted |
 | weak pull current (own row) | ≤ 50 nA, every corner, -40 to 150 °C | 42 nA worst | core extracted |
 | VALID delay after EN (own row) | ≤ 20 µs, every corner | 2.4 to 3.0 µs | core extracted |
-| output error while VALID is high (own rows, pending) | ≤ 100 nA, every corner | not met: 13 to 63 µA | core extracted |
+| output error while VALID is high (own rows, pending) | ≤ 100 nA, every corner | not met: 0.70 to 63 µA | core extracted |
 | trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | core extracted |
 | crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.8 to 131.2 nA/°C, 47.2 to 53.6 °C, 0.57 °C, 60.7° | core extracted |
 | model agreement (Verilog-A model against the transistors) | ≤ 0.5 °C at tt | 0.060 °C (0.052 at ss_cold, 0.050 at ff_hot, single-corner runs) | model against core extracted |
@@ -89,7 +89,8 @@ in layout/); `make model` compiles the Verilog-A model into build/model/tsense.o
 `make plots` redraws the datasheet curves from the last `signoff run`; `make crossings` runs the
 shortest benches at the crossings of the ranges (doc/crossings.rst); `make records` makes the long
 records on the model (about 25 minutes, doc/records.rst) and `make records-doc` rewrites that page
-from the runs already made.
+from the runs already made; `make model-transient` compares the model with the transistors on the
+wake-up and a supply dip at three corners (about 20 minutes, doc/model.rst).
 
 ## Files
 

@@ -42,7 +42,9 @@ from 125 to 150 °C, where this leakage matters, are extrapolated.
 | VALID | output | VDD logic | high once the start-up has let go and each branch current is above a third of the other; low when off or dead |
 
 I_diff counts only while VALID is high. A dead or disabled sensor also gives I_diff = 0, which
-would read as the null temperature.
+would read as the null temperature. The benches count VALID as high wherever a 3.3 V CMOS receiver
+could read it so: above 0.8 V, its highest input low level, once VDD is above 1.5 V. The dip rows
+are judged from the start of the first dip, so that the power-up before it does not count.
 
 ## Reading it
 
@@ -58,8 +60,8 @@ A user who needs better should read with each part's own slope, taken at a secon
 temperature: the records then give 0.5 °C at tt, 1.1 °C at ss_cold and 0.4 °C at ff_hot.
 
 After EN rises, wait for VALID and then for the wake-up time before reading the outputs. VALID
-rises 2.4 to 3.0 µs after EN, while the output is still 28.5 to 33.0 µA from its final value (bench
-wakeup, signoff run), and while the start-up kick runs the outputs swing far beyond their range
+rises 2.4 to 3.0 µs after EN, while the output is still 28.6 to 33.1 µA from its final value (bench
+wakeup), and while the start-up kick runs the outputs swing far beyond their range
 (I_diff up to about 60 µA at ss_cold, as the wake-up curve shows). VALID does not fall on a supply
 dip, so a reading taken after a dip below 3.0 V must wait the wake-up time again.
 
@@ -84,7 +86,8 @@ mismatch).
 
 ## Characteristics
 
-All figures are from the signoff run, core extracted.
+All figures are from the signoff run, core extracted. The two rows of output error while VALID is
+high are from single-corner runs of the same benches (`signoff sim`) on this revision.
 
 | parameter | condition | ss_cold | tt | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
@@ -95,7 +98,8 @@ All figures are from the signoff run, core extracted.
 | CTAT loop gain at DC, least | same | 49.9 | 51.6 | 49.9 dB | ≥ 40 | bench loop |
 | wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 9.0 | 9.6 | 11.1 µs | ≤ 20 at ss_cold | bench wakeup |
 | VALID delay after EN | EN after a long off time and after 1 µs off | 3.0 | 2.5 | 2.4 µs | ≤ 20 | bench wakeup |
-| output error while VALID is high | wake-up; 1 µs ramp; 1 ms ramp | 28.5; 63.0; 18.5 | 33.0; 62.1; 15.2 | 28.9; 46.6; 13.3 µA | ≤ 0.1, not met | benches wakeup, valid_fast_ramp, valid_slow_ramp |
+| output error while VALID is high | wake-up; 1 µs ramp; 1 ms ramp | 28.6; 63.1; 18.5 | 33.1; 62.3; 15.2 | 29.0; 46.8; 5.5 µA | ≤ 0.1, not met | benches wakeup, valid_fast_ramp, valid_slow_ramp |
+| output error while VALID is high, from the first dip on | dips to 2.7 V; to 2.0 V | 0.93; 19.1 | 0.70; 14.9 | 0.84; 8.9 µA | ≤ 0.1, not met | benches valid_shallow_dip, valid_deep_dip |
 | weak pull current | pin held opposite its rest level, -40 to 150 °C | 21 | 30 | 42 nA | ≤ 50 | bench pulls |
 | supply shift | 3.0 to 3.6 V | | 0.31 °C | | ≤ 1.5 at tt | bench supply |
 | supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.64 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
@@ -125,8 +129,11 @@ model/tsense.va is a Verilog-A model of the whole sensor with the same pins, com
 (the PTAT cell's current, the CTAT diode's VBE, R_CTAT at every code, the bridge's gains and output
 conductance), never from the whole circuit's transfer. Over -40 to 150 °C its reading agrees with
 the transistors within 0.060 °C at tt, 0.052 °C at ss_cold and 0.050 °C at ff_hot (bench model).
-The wake-up and VALID timing, the supply dependence, the EN hysteresis and mismatch are not
-fitted. doc/model.rst gives the equations and the parameter table.
+It also draws the wake-up with the start-up kick, the output's shift below the supply range and
+VALID with its three conditions and timer, with tt values from bench transient, which compares it
+with the transistors in time (doc/model.rst). The EN hysteresis and mismatch are not modelled.
+doc/model.rst gives the equations, the parameter table and where the model departs from the
+transistors.
 
 ## Curves
 
