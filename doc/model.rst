@@ -267,8 +267,8 @@ the model_agree row holds it to 0.5 °C at tt.
 
 Every figure in this table is the compiled model against the transistor circuit with the core
 extracted from its layout and the start-up and power-down cells as schematics, each from one run
-of this revision (about three minutes a corner on a loaded machine). Mismatch, the crossings, the
-supply range and the wake-up transient were not compared. The fit residuals of the same runs are
+of this revision (about three minutes a corner on a loaded machine). Mismatch and the crossings
+were not compared, and the wake-up and the supply dip are compared in time below. The fit residuals of the same runs are
 printed with error_c. At tt, I_P fits within 172 ppm, VBE
 within 0.11 mV, R_CTAT within 60 ppm and the leakage within 0.37 nA. The core run's own I_C agrees
 with the one that the resistor runs predict within 258 ppm.
@@ -278,3 +278,82 @@ in tsense_core, in the schematic and in the layout script, so LVS still matches.
 slope then turns to -117.49 nA/°C while the model keeps +117.49 nA/°C, and error_c is 200.2 °C at
 tt (the same command in a patched copy, after ``signoff extract``), so model_agree fails with a
 figure.
+
+Against the transistors in time
+-------------------------------
+
+Bench transient (bench/model_transient.py, in records/tsense_records.toml so that CI does not run
+it) fits the corner's card as bench model does and then runs one deck on the transistor circuit and
+on the model: EN rising after a long off time, the supply from the corner's level to 2.0 V for
+5 µs with 1 µs edges from 50 µs, and a slow ramp down to 1.8 V and back (0.5 ms each way). Both
+runs are read alike, with VALID high above 0.8 V once VDD is past 1.5 V. The differences of I_diff
+are taken only while both VALIDs are high, on the wake-up (EN to the dip), in the dip (its start to
+the ramp) and on the ramp. ``make model-transient`` runs it at three corners (about 20 minutes) and
+tools/model_transient.py prints the table again from the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VALID delay after EN, transistors / model
+     - 2.50 / 2.50 µs
+     - 3.04 / 2.51 µs
+     - 2.42 / 2.50 µs
+   * - VALID high in the 7.0 µs dip, transistors / model
+     - 7.0 / 7.0 µs
+     - 3.6 / 7.0 µs
+     - 7.0 / 7.0 µs
+   * - VALID low after the dip, transistors / model
+     - 0 / 0 µs
+     - 0 / 0 µs
+     - 0 / 0 µs
+   * - VDD where VALID falls and rises on the ramp, transistors
+     - 1.953, 1.967 V
+     - 2.031, 2.046 V
+     - 1.935, 1.944 V
+   * - same, model
+     - 1.955, 1.968 V
+     - 1.955, 1.967 V
+     - 1.955, 1.968 V
+   * - largest I_diff difference, wake-up
+     - 3.64 µA at 5.0 µs
+     - 10.8 µA at 4.8 µs
+     - 11.1 µA at 4.6 µs
+   * - same, dip
+     - 2.04 µA at 57.1 µs
+     - 5.69 µA at 56.6 µs
+     - 9.96 µA at 53.8 µs
+   * - same, slow ramp
+     - 0.40 µA at 483 µs
+     - 5.43 µA at 442 µs
+     - 10.3 µA at 567 µs
+   * - fit of the transistors: t_dead, t_core, i_kick
+     - 0.673 µs, 0.593 µs, 186.6 µA
+     - 0.621 µs, 0.762 µs, 166.1 µA
+     - 0.838 µs, 0.536 µs, 157.9 µA
+   * - fit of the transistors: v_out_floor, g_out_floor, v_out_knee
+     - 2.609 V, 23.8 µA/V, 16.8 mV
+     - 2.757 V, 25.9 µA/V, 4.5 mV
+     - 2.421 V, 11.2 µA/V, 13.8 mV
+   * - fit of the transistors: t_out_build, t_out_recover
+     - 0.92 µs, 2.65 µs
+     - 0.96 µs, 2.08 µs
+     - 1.41 µs, 5.74 µs
+
+Every figure is from ``make model-transient`` on this revision: the compiled model with the
+corner's card against the transistors with the core extracted and the start-up and power-down cells
+as schematics. At tt, where the defaults come from, the model's VALID follows the transistors'
+within 2 ns in delay and 2 mV in its supply levels. Its largest departures of I_diff are the
+transistors' undershoot after the kick (3.6 µA at 5.0 µs), which the model does not draw, and the
+first microsecond of the recovery after the dip (2.0 µA). The fit residuals are 6.8 µA on the
+kick's fast rising edge and 2.1 µA on the dip.
+
+The model does not follow the corners in time, because its wake-up, floor and VALID parameters
+are the tt values at every corner. At ss_cold the transistors' VALID comes 0.5 µs later, lets go
+at 2.03 V in place of 1.95 V and so drops for 3.4 µs inside the 2.0 V dip while the model's stays
+high. At ff_hot the floor sits 0.19 V lower with half the growth, so the model's I_diff is up to
+10 µA off below 2.6 V. The fitted figures per corner are in the table, and a card for another
+corner must take them from there.

@@ -1,53 +1,55 @@
 """Table of bench transient (make model-transient): the model against the transistors on the
-wake-up and on a supply dip, one line a corner, from the figures in build/records/transient.log."""
+wake-up and on a supply dip, one block a corner, from each corner's run under build/records/transient."""
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LOG = ROOT / "build" / "records" / "transient.log"
+RUNS = ROOT / "build" / "records" / "transient" / "spec" / "transient"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-LINE = re.compile(r"^transient (\w+): (.*)$", re.MULTILINE)
-COLUMNS = [
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+LINES = [
     ("VALID delay after EN, transistors / model (us)", "circuit_delay_us", "model_delay_us"),
+    ("dip to 2.0 V, from leaving to regaining the supply (us)", "dip_length_us"),
     ("VALID high in the dip, transistors / model (us)", "circuit_dip_high_us", "model_dip_high_us"),
-    ("dip length (us)", "dip_length_us", None),
     ("VALID low after the dip, transistors / model (us)", "circuit_after_dip_us", "model_after_dip_us"),
-    ("largest I_diff difference on the wake-up (nA)", "wake_difference_na", None),
-    ("largest I_diff difference from the dip on (nA)", "dip_difference_na", None),
-    ("wake-up fit of the transistors: dead time, t_core (us)", "fit_dead_us", "fit_core_us"),
-    ("wake-up fit of the transistors: i_kick, worst residual (uA)", "fit_kick_ua", "fit_worst_ua"),
+    ("VALID falls on the slow ramp at VDD, transistors / model (V)", "circuit_valid_fall_v", "model_valid_fall_v"),
+    ("VALID rises on the slow ramp at VDD, transistors / model (V)", "circuit_valid_rise_v", "model_valid_rise_v"),
+    ("largest I_diff difference while both VALIDs are high, wake-up (nA)", "wake_difference_na"),
+    ("  at (us)", "wake_difference_at_us"),
+    ("same, dip (nA)", "dip_difference_na"),
+    ("  at (us)", "dip_difference_at_us"),
+    ("same, slow ramp (nA)", "ramp_difference_na"),
+    ("  at (us)", "ramp_difference_at_us"),
+    ("fit of the transistors: t_dead, t_core (us)", "fit_dead_us", "fit_core_us"),
+    ("fit of the transistors: i_kick, worst residual (uA)", "fit_kick_ua", "fit_wake_worst_ua"),
+    ("fit of the transistors: v_out_floor (V), knee (mV)", "fit_floor_v", "fit_floor_knee_mv"),
+    ("fit of the transistors: g_out_floor (uA/V), worst residual (uA)", "fit_floor_slope_ua_per_v",
+     "fit_floor_worst_ua"),
+    ("fit of the transistors: t_out_build, t_out_recover (us)", "fit_floor_build_us", "fit_floor_recover_us"),
 ]
 
 
-def figures(text):
-    found = {}
-    for corner, body in LINE.findall(text):
-        pairs = [item.split("=", 1) for item in body.split(", ")]
-        try:
-            found[corner] = {name.strip(): float(value) for name, value in pairs}
-        except ValueError:
-            raise SystemExit(f"model_transient: cannot read the figures of {corner}: {body!r}") from None
-    return found
-
-
 def main():
-    if not LOG.is_file():
-        print(f"model_transient: no {LOG.relative_to(ROOT)}; run `make model-transient`", file=sys.stderr)
-        return 1
-    found = figures(LOG.read_text(encoding="utf-8", errors="replace"))
-    failed = [corner for corner in CORNERS if corner not in found]
+    failed = []
     for corner in CORNERS:
-        if corner in failed:
-            print(f"{corner}: no figures (see {LOG.relative_to(ROOT)} and the run folder)")
+        log = RUNS / corner / "command.log"
+        if not log.is_file():
+            print(f"{corner}: no run ({log.relative_to(ROOT)} is missing); run `make model-transient`")
+            failed.append(corner)
+            continue
+        text = log.read_text(encoding="utf-8", errors="replace")
+        values = {name: float(value) for name, value in FIGURE.findall(text)}
+        if not values:
+            reason = text.strip().splitlines()[-1] if text.strip() else "an empty log"
+            print(f"{corner}: no figures ({reason})")
+            failed.append(corner)
             continue
         print(corner)
-        values = found[corner]
-        for title, first, second in COLUMNS:
-            cells = [values.get(name) for name in (first, second) if name]
-            text = " / ".join("missing" if value is None else f"{value:.4g}" for value in cells)
-            print(f"  {title:<62} {text}")
-            if None in cells:
+        for title, *names in LINES:
+            cells = [values.get(name) for name in names]
+            print(f"  {title:<68} " + " / ".join("missing" if value is None else f"{value:.4g}" for value in cells))
+            if None in cells and corner not in failed:
                 failed.append(corner)
     return 1 if failed else 0
 
