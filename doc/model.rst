@@ -352,8 +352,8 @@ first microsecond of the recovery after the dip (2.0 µA). The fit residuals are
 kick's fast rising edge and 2.1 µA on the dip.
 
 The model does not follow the corners in time, because its wake-up, floor and VALID parameters
-are the tt values at every corner. At ss_cold the transistors' VALID comes 0.5 µs later, lets go
-at 2.03 V in place of 1.95 V and so drops for 3.4 µs inside the 2.0 V dip while the model's stays
-high. At ff_hot the floor sits 0.19 V lower with half the growth, so the model's I_diff is up to
+are the tt values at every corner. At ss_cold the transistors' VALID comes 0.5 µs later and falls
+at 2.03 V on a falling supply (the model at 1.95 V), so it is low for 3.4 µs inside the 2.0 V dip
+while the model's stays high. At ff_hot the floor sits 0.19 V lower with half the growth, so the model's I_diff is up to
 10 µA off below 2.6 V. The fitted figures per corner are in the table, and a card for another
 corner must take them from there.
