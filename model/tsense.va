@@ -1,6 +1,7 @@
 // tsense: PTAT minus CTAT current, nulled near 50 C, times ten into OUTP and OUTN.
 // The defaults are the fit of the block runs of bench model at tt; the bench writes each
-// corner's own fit on the .model card.
+// corner's own fit on the .model card. The wake-up, floor and VALID defaults are bench
+// transient's fits at tt, kept at every corner.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -54,25 +55,26 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
     parameter real i_dd_bias = 20e-6 from [0:inf);          // A, bench power's 61 uA at tt less the bridge's 41 uA
     parameter real r_valid = 1e3 from (0:inf);              // Ohm, VALID driver
 
-    // wake-up, not fitted by bench model: the wake-up fit of bench transient at tt
+    // wake-up, bench transient at tt (fit_dead_us, fit_core_us, fit_kick_ua)
     parameter real t_dead = 0.673e-6 from (0:inf);          // s, EN to the first output current
     parameter real t_core = 0.593e-6 from (0:inf);          // s, each of the core's two lags
     parameter real i_kick = 186.6e-6;                       // A, start-up kick on I_diff, peak i_kick/e at t_dead + t_core
     parameter real t_off = 20e-9 from (0:inf);              // s, EN low or supply low to outputs off
-    parameter real v_core = 1.1 from (0:inf);               // V, lowest VDD at which the core runs, bench valid_slow_ramp
+    parameter real v_core = 1.1 from (0:inf);               // V, lowest VDD at which the core runs, bench valid_slow_ramp at tt
 
-    // output below the supply floor, not fitted by bench model: bench valid_slow_ramp and valid_deep_dip at tt
+    // output below the supply floor, bench transient at tt (fit_floor_*)
     parameter real v_out_floor = 2.609 from (0:inf);        // V, VDD under which the output departs
     parameter real g_out_floor = 23.8e-6 from [0:inf);      // A/V, growth of I_diff below v_out_floor
     parameter real v_out_knee = 16.8e-3 from (0:inf);       // V, softness of that knee
     parameter real t_out_build = 0.922e-6 from (0:inf);     // s, lag of the departure while it grows
     parameter real t_out_recover = 2.65e-6 from (0:inf);    // s, lag of the departure while it shrinks
 
-    // VALID, not fitted by bench model: benches valid_slow_ramp, floor and wakeup
+    // VALID, bench transient at tt (circuit_valid_rise_v, circuit_valid_fall_v, circuit_delay_us);
+    // bench floor and bench wakeup (valid_delay_us) once the rebuilt start-up cell is in
     parameter real v_valid_rise = 1.967 from (0:inf);       // V, VDD at which the supply condition is met, rising
     parameter real v_valid_fall = 1.953 from (0:inf);       // V, VDD at which it fails, falling
-    parameter real t_valid = 0.867e-6 from (0:inf);         // s, timer from all three conditions to VALID high
-    parameter real t_valid_fall = 20e-9 from (0:inf);       // s, a condition failing to VALID low
+    parameter real t_valid = 0.867e-6 from (0:inf);         // s, timer from all three conditions to VALID high, sets the delay after EN
+    parameter real t_valid_fall = 20e-9 from (0:inf);       // s, a condition failing to VALID low (about 1 us once rebuilt)
 
     real temp, vt, dt, leak;
     real en_on, bit3, bit2, bit1, bit0, code;
