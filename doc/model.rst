@@ -70,8 +70,9 @@ After EN rises, nothing moves for t_dead. The core's currents then rise through 
 and the start-up kick is the difference of the two lags, x e^-x with x = (t - t_dead) / t_core,
 which peaks at i_kick/e one t_core after the dead time and is gone at rest. This is the overshoot
 of the transistors (+64 µA on I_diff at 2.3 µs at tt), which a first-order lag does not have.
-Their undershoot of about 0.8 µA below the final value near 5 µs and its slow return over the
-next 8 µs are not drawn. VALID rises t_dead + 1.68 t_core + t_valid after EN, once the core is past
+The transistors' kick falls faster than x e^-x from 3.5 µs on and then undershoots the final
+value by about 0.8 µA near 5.7 µs, returning over the next 8 µs. The model draws neither, which
+is its largest departure on the wake-up (3.6 µA at 5.0 µs at tt). VALID rises t_dead + 1.68 t_core + t_valid after EN, once the core is past
 half way and the timer has run, and falls within t_valid_fall of any of the three conditions
 failing. The timer and the dead time charge and discharge through separate terms, so a condition
 that is only partly met (a smooth step near its edge) gives them no head start.
