@@ -322,6 +322,56 @@ bench startup ran for over 18 minutes at tt (single-corner runs, core extracted)
 stay out of the design until their nodes are ones that Newton can solve from the operating-point
 hints, which the next attempt has to show at every bench and corner before it lands.
 
+The timer VALID lost the operating point too
+--------------------------------------------
+
+The plan's second VALID is a timer with no state beyond one capacitor: the start-up released, EN high
+and VDD above a floor hold C_T empty through a switch until all three hold, then copies of the core's
+currents charge it until it passes a tap of (I_P + I_C) R_X, so the delay is a ratio of resistors
+times R_X C_T. The first attempt at this design was built as a netlist in tsense_startup and run
+against the extracted core (single-corner runs, scratch decks, start-up and power-down cells as
+netlists). R_X is five rppd segments fed by cascoded copies of I_P and I_C. The floor is an rppd
+divider, switched off with EN low, against R_X on a PMOS-pair comparator, with a shorted divider
+segment for hysteresis. C_T is a 92.7 µm square cap_cmim charged by copies of (I_P + 2 I_C)/8, and a
+second comparator reads it against R_X. Both comparators take a local bias from NREF_P. In
+transient the first version delayed VALID by 16.1 µs at tt and 16.0 µs at ff_hot with 110 and 124 nA
+of output error while high (bench wakeup), but its load on PG_P and PG_C stretched the settling at
+ff_hot from 11.1 to 17.3 µs, which leaves the timer no room under 20 µs.
+
+The operating point was the failure again. At -40 °C it converged in 4 s with the switch's gate tied
+off, or with the comparator taken off C_T, or with the charging copies replaced by a resistor, and
+failed (about 6 minutes, then a transient operating point) in every form that kept the switch drive
+together with the cascoded copies and a diode clamp on C_T. Uncascoded copies without the clamp, so
+that C_T rests in triode near VDD, let tempco run at ss_cold, but tempco at tt stopped at -35 °C and
+bench wakeup at tt found no operating point. Two other causes were found on the way. With (I_P +
+I_C) R_X the floor rose with temperature, because I_P rises faster than I_C falls and the collector
+leakage adds about 9 % at 150 °C, so at ss_cold it passed 3.0 V above about 115 °C; (I_P + 2 I_C)
+keeps it flat. And comparator loads biased straight from PG_P moved the output by 113 nA when VALID
+rose at ff_hot, which the local bias from NREF_P removed. The cell is not in the design, so VALID
+is still the start-up detector with the branch-current comparators and its rows stay in
+signoff/pending. A next attempt has to keep C_T's node resistive in DC (a resistor path to a
+defined level rather than a current source into an off switch), keep the added load off PG_P and
+PG_C, and run tempco at tt and ss_cold first on every change.
+
+The VALID bench counted a floating VALID and judged the power-up
+----------------------------------------------------------------
+
+Bench valid counted VALID as high wherever it was above half of VDD. On the 1 ms ramp at ff_hot,
+VDD was 7.2 µV and VALID 44 µV at 2 ns, so the row took the whole output error of the power-up (13.3
+µA), and both dip decks reported 62.1 µA at 2.53 µs, the power-up before the dip (design-review
+fault E4). VALID now counts as high only above 0.8 V, the highest input low level of 3.3 V CMOS,
+once VDD is past 1.5 V (meas/valid.py), and the dip rows are judged from the first sample where VDD
+leaves its plateau. The restated figures of today's VALID are 5.5 µA on the 1 ms ramp at ff_hot
+(at 543.7 µs, VDD = 1.96 V) and 0.70 to 0.93 µA on the shallow dip (single-corner runs of the valid
+benches, core extracted).
+
+The main command failed on a fresh clone
+----------------------------------------
+
+``make transfer`` stopped with "there is no file build/model/tsense.osdi" on a fresh clone with an
+empty HOME, because signoff/tsense.toml loads the compiled model and the target built no model.
+It now builds the model, and CI runs ``make transfer`` on its clean clone after the tests.
+
 Pulls at the kit's least width stopped the supply ramps
 -------------------------------------------------------
 
