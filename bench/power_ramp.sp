@@ -22,8 +22,9 @@ CVS valid_slow 0 0.5p
 
 * EN is left open until 50 us, then driven to the supply through 1 kOhm, so that each instance is
 * shown live at the end of the run. The drive is bench equipment: a conductance that is exactly 0
-* before 50 us and grows to 1 mS over 1 us, which the step control follows where a switch stalls.
-VWAKE wake 0 PWL(0 0 50u 0 51u 1)
+* before 50 us and steps to 1 mS in 10 ns, as EN's edge in bench wakeup. A 1 us step stalled the
+* run at ss_cold on the parked VBE node.
+VWAKE wake 0 PWL(0 0 50u 0 50.01u 1)
 BFAST vdd_fast en_fast I = v(wake) * (v(vdd_fast) - v(en_fast)) / 1k
 BSLOW vdd_slow en_slow I = v(wake) * (v(vdd_slow) - v(en_slow)) / 1k
 
@@ -50,7 +51,7 @@ XWLS wls wls 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 * point. KLU and 1 TOhm from every node to ground, as in the VALID benches, carry the extracted
 * core's npn13G2 through the steps where they stall at zero current.
 .options klu rshunt=1e12
-.tran 0.1u 80u uic
+.tran 20n 80u uic
 
 .control
 set wr_singlescale
