@@ -52,9 +52,10 @@ bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 | npn13G2 VCE, enabled / off and waking / supply ramps and dip (own row) | ≤ 1.5 V | 0.77 / 1.12 / 1.21 V worst | core extracted |
 | supply rejection, VDD to I_diff, 1 kHz to 10 MHz (own row) | ≤ 2 µA/V at tt | 1.64 µA/V | core extracted |
 | PTAT start-up after supply ramps | ≥ 1 µA | 1.35 µA worst | core extracted |
-| off current, stretch | ≤ 1 µA at 150 °C | 0.019 µA | core extracted |
+| off current, stretch | ≤ 1 µA at 150 °C | 0.041 to 0.072 µA, mostly the pulls' bias (single-corner runs) | core extracted |
 | null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.06 °C | core extracted |
-| weak pull current (own row) | ≤ 50 nA, every corner, -40 to 150 °C | 42 nA worst | core extracted |
+| weak pull current (own row) | ≤ 50 nA, every corner, -40 to 150 °C | 34.3 nA worst (ff_hot corner at -40 °C, single-corner runs) | core extracted |
+| EN and TRIM open on 1 µs and 10 µs supply ramps (own rows) | VALID ≤ 0.8 V and abs(I_diff) ≤ 100 nA once VDD passes 1.5 V, supply current ≤ 1 µA from 5 µs after the ramp, open TRIM pins within 10 % of their rest rails, every corner | VALID 40 µV, I_diff 10.6 nA, 0.112 µA, 6.3 % worst (single-corner runs) | core extracted |
 | VALID delay after EN (own row) | ≤ 20 µs, every corner | 2.4 to 3.0 µs | core extracted |
 | output error while VALID is high (own rows, pending) | ≤ 100 nA, every corner | not met: 13 to 63 µA | core extracted |
 | trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | core extracted |
@@ -64,12 +65,11 @@ bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 The drawn core passes the kit's DRC and matches its schematic in LVS (signoff/tsense_core.toml,
 doc/layout.rst). signoff/pending lists what is not met or not built: VALID's own rows (the largest
 output error while VALID is high on the wake-up, the supply ramps and the dips, design-review fault
-D1), the power-down cell's pulls at the kit's least width (D5), and the hv MOS longer than the kit's
-PCell form allows. Four faults are planted and caught: the bridge's PTAT side fed from PG_C and its
-CTAT side from PG_P (model_agree, since the model fitted from block runs keeps its sign), the OTA's
-inputs swapped (ctat_pm), TRIM[0] and TRIM[2] exchanged in the tap tree (trim_step_low), each drawn
-in the schematic and the layout alike, and one outer Q8 emitter on Q1's net in the layout only
-(lvs).
+D1) and the hv MOS longer than the kit's PCell form allows. Four faults are planted and caught: the
+bridge's PTAT side fed from PG_C and its CTAT side from PG_P (model_agree, since the model fitted
+from block runs keeps its sign), the OTA's inputs swapped (ctat_pm), TRIM[0] and TRIM[2] exchanged
+in the tap tree (trim_step_low), each drawn in the schematic and the layout alike, and one outer Q8
+emitter on Q1's net in the layout only (lvs).
 
 ## Set-up and use
 
