@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before the first circuit, by working concrete cases through it at the worst
 corners. The table keeps each finding with its failing case, how bad it was, the fix now in the
 design, and the bench, row or test that covers it. Rows R1 to R9 are the first review; rows C1 and
-C2 come from a second reading of the plan and the specification. The figures in the failing cases
+C2 come from a second reading of the plan and the specification; rows D1 to D5 from the review of
+the first circuit, E1 to E4 from the review of the drawn core and the model, and P4 and P5 from the
+review of the VALID plan (P1 to P3 belong to the readout, which is not built yet). The figures in the failing cases
 are the reviews' arithmetic on the plan, not simulations; every other figure is from ngspice, from the run it names ("CI run" is the
 `signoff run signoff/tsense.toml` of CI on this revision, which simulates the core extracted from
 its layout with the start-up and power-down cells as schematics).
@@ -146,10 +148,56 @@ its layout with the start-up and power-down cells as schematics).
        supply_ripple_agreement (transient at 100 kHz against AC). CI run, core extracted.
    * - D5
      - R_CTAT's bottom segment was 1047 µm, beyond the rppd PCell's 1 mm; the core's hv MOS are
-       longer than the PCell form's 10 µm.
+       longer than the PCell form's 10 µm; tsense_pd's pulls were 0.15 µm wide and 500 to 700 µm
+       long.
      - blocks the layout
      - R_CTAT below tap 0 is eleven 95.55 µm segments. The long MOS are kept (series stacks cost
-       the loop its margin) and listed in signoff/pending (long_hv_mos). tsense_pd's pulls stay
-       0.15 µm wide: at 0.30 µm they stopped the supply ramps at ss_cold (doc/design_notes.rst),
-       and they are listed in signoff/pending (pd_pulls_d5).
-     - signoff/tsense_core.toml: the drawn core passes the kit's DRC and matches in LVS.
+       the loop its margin) and listed in signoff/pending (long_hv_mos). The pulls are single
+       0.3/10 µm devices whose gates come from a diode fed by a chain of 80 PMOS of 0.3/10 µm, as in
+       E1.
+     - signoff/tsense_core.toml: the drawn core passes the kit's DRC and matches in LVS. Row
+       pull_current (bench pulls, -40 to 150 °C): 26.1 nA at tt, 19.0 nA at ss_cold, 34.3 nA at
+       ff_hot at -40 °C (single-corner runs).
+   * - E1
+     - With EN open on a 1 µs supply ramp the pulls' gate charge lifted EN to 2.2 V, the sensor ran
+       for 38 µs with VALID high and I_diff up to 62 µA, and the Schmitt input drew up to 648 µA
+       while EN crossed mid-level. Open TRIM pins read the wrong code for over 10 µs at ff, 3.6 V,
+       -40 °C.
+     - breaks the off state on power-up
+     - The pulls are short devices (0.3/10 µm) with their gates on a bias node fed by about 40 nA
+       at tt that runs with EN low, so their channel charge lands on that node and on VDD, never on
+       a pin. Each pin has a 15 × 15 µm cap_cmim to its rest rail that holds it through the ramp,
+       before the bias is up.
+     - Bench power_ramp (EN and TRIM open on 1 µs and 10 µs supply ramps, EN driven at 50 µs) and
+       its own rows at every corner: VALID at most 40 µV (ramp_valid_off), abs(I_diff) at most
+       10.6 nA (ramp_idiff_off), supply current at most 0.112 µA from 5 µs after the ramp
+       (ramp_idd_off), open TRIM pins within 6.3 % of VDD from their rest rails (ramp_trim_open),
+       single-corner runs at tt, ss_cold and ff_hot.
+   * - E2
+     - The model's VALID was a 2.9 V floor and its wake-up a first-order lag, where the transistors
+       overshot to +62 µA and kept VALID high through a dip.
+     - misleads chip-level checks
+     - The model draws the wake-up's dead time, two lags and the kick's overshoot, VALID with its
+       conditions and delay, and the output below the supply floor, with parameters fitted from
+       bench transient at tt. doc/model.rst says where it departs from the transistors.
+     - Bench transient (``make model-transient``, records/tsense_records.toml): model against
+       transistors on the wake-up, a dip to 2.0 V and a slow ramp at three corners (doc/model.rst);
+       row model_agree unchanged.
+   * - E3
+     - At ff, 3.6 V, -40 °C with TRIM 0000 RTOP (the QL collectors) peaked at 1.483 V on the
+       wake-up after a 1 µs off window, where the rows ran code 1000 at three corners only.
+     - costs margin on a binding row
+     - The VCE rows run codes 0000, 1000 and 1111, and signoff/tsense_crossings.toml holds both at
+       ff, 3.6 V, -40 °C. The peak is set by the pass-gate boost, whose sink mirrors NREF_P while
+       I_P overshoots to about 20 µA during the kick. Not fixed: the 1.4 V aim is missed
+       (signoff/pending, e3_vce_aim).
+     - Rows npn_vce_window (bench wakeup) and npn_vce_supply (bench vce) at ff_3v6_m40 and at the
+       three corners, codes 0000, 1000 and 1111.
+   * - E4
+     - Bench valid counted VALID as high at a supply near zero (7.2 µV of VDD, 44 µV of VALID), and
+       both dip decks reported the power-up before the dip.
+     - misleads, and would fail an honest VALID
+     - VALID counts as high only above 0.8 V once VDD is past 1.5 V (meas/valid.py), and the dip
+       rows are judged from the start of the first dip.
+     - tests/test_meas_valid.py and tests/test_bench_valid.py: VALID floating near 0 V on a rising
+       supply is not high, and a dip record whose power-up error is large reports only the dip.
