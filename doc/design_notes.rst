@@ -372,6 +372,24 @@ The main command failed on a fresh clone
 empty HOME, because signoff/tsense.toml loads the compiled model and the target built no model.
 It now builds the model, and CI runs ``make transfer`` on its clean clone after the tests.
 
+A softer pass-gate boost lowered the wake-up VCE but stalled two runs
+----------------------------------------------------------------------
+
+At ff, 3.6 V, -40 °C with TRIM 0000, RTOP reaches 1.483 V 1.7 µs after EN rises from a 1 µs off
+window. The boost in the start-up cell pulls the pass gate down with a copy of I_P (MSINK, 8/16 µm
+on NREF_P) while I_C is under a third of I_P. During the kick the I_P copy of the bench reaches
+9 µA against 1.7 µA settled, so the threshold sits above I_C's settled value and the boost holds
+on until the gate is at 0.58 V against 1.04 V settled. The pass PMOS is then fully on and RTOP
+overshoots.
+
+A smaller MSINK was tried in scratch copies of bench wakeup (extracted core, start-up and
+power-down cells as schematics). At 4/16 µm RTOP peaked at 1.037 V at ff, 3.6 V, -40 °C and the
+slowest crossing (ss, 3.0 V, 150 °C) settled in 10.8 µs instead of 12.0 µs, but the runs at ss_cold
+and at ss, 3.0 V, 27 °C with res and cap bcs stopped on a time step too small at an EN edge. At
+5/16 µm RTOP peaked at 1.148 V and ss, 3.0 V, 27 °C settled in 8.24 µs, but the operating point at
+ss, 3.0 V, 150 °C came out dead (no current in R_PTAT). The boost stays at 8/16 µm, and the 1.4 V
+aim stands in signoff/pending until a boost that keeps every run live is found.
+
 Pulls at the kit's least width stopped the supply ramps
 -------------------------------------------------------
 
