@@ -385,7 +385,8 @@ overshoots.
 A smaller MSINK was tried in scratch copies of bench wakeup (extracted core, start-up and
 power-down cells as schematics). At 4/16 µm RTOP peaked at 1.037 V at ff, 3.6 V, -40 °C and the
 slowest crossing (ss, 3.0 V, 150 °C) settled in 10.8 µs instead of 12.0 µs, but the runs at ss_cold
-and at ss, 3.0 V, 27 °C with res and cap bcs stopped on a time step too small at an EN edge. At
+and at ss, 3.0 V, 27 °C with res and cap bcs stopped on a time step too small at the EN edge after 1 µs off, also with the time step held
+under 10 ns. At
 5/16 µm RTOP peaked at 1.148 V and ss, 3.0 V, 27 °C settled in 8.24 µs, but the operating point at
 ss, 3.0 V, 150 °C came out dead (no current in R_PTAT). The boost stays at 8/16 µm, and the 1.4 V
 aim stands in signoff/pending until a boost that keeps every run live is found.
