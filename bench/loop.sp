@@ -15,7 +15,7 @@ RT2 t2s t2 1k
 RT1 t1s t1 1k
 RT0 t0s t0 1k
 Xcore vdd 0 enb pg_p pg_c vpc vnc vcasn vb c8 nb nref_p nref_c gate otaout mir vbe tap t3 t2 t1 t0 outp outn tsense_core
-Xstartup vdd 0 pg_p pg_c vb vcasn nref_p nref_c enb gx det valid tsense_startup
+Xstartup vdd 0 pg_p pg_c vb vcasn nref_p nref_c enb gx det tsense_startup
 Xpd vdd 0 en t3 t2 t1 t0 eni enb pg_p pg_c gx vpc vnc vcasn vb c8 nb nref_p nref_c otaout vbe tsense_pd
 Vprobe gate gx dc 0 ac 1
 Iprobe 0 gx dc 0 ac 0
@@ -25,7 +25,6 @@ RLP outp vl 10k
 CLP outp vl 10p
 RLN outn vl 10k
 CLN outn vl 10p
-CVALID valid 0 0.5p
 
 * bench instruments on gates only: a copy of I_P and the OTA window edges
 XIP ipa pg_p vdd vdd sg13_hv_pmos w=4u l=16u ng=1 m=1

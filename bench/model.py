@@ -214,25 +214,22 @@ def top_level():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def sensor_runs(folder, header, netlist, run, card):
+def sensor_runs(folder, header, netlist, card):
     transistors = template("model_sensor.sp", header=header, cells=f'.include "{netlist}"\n{top_level()}',
-                           sensor=(f'Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense\n.include "{BENCH / "instruments.inc"}"\n'
+                           sensor=(f'Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense\n.include "{BENCH / "instruments.inc"}"\n'
                                    f'.include "{BENCH / "hints.inc"}"'),
                            bench=BENCH, saves=SENSOR_SAVES,
                            lets=SENSOR_LETS, vectors=SENSOR_VECTORS, data="circuit.dat")
     simulate(folder, "circuit", transistors, ["circuit.dat"])
     (folder / "model_card.spice").write_text(card, encoding="ascii")
     va = template("model_sensor.sp", header=header, cells='.include "model_card.spice"',
-                  sensor=f"Ndut vdd 0 en t3 t2 t1 t0 outp outn valid {MODEL}", bench=BENCH, saves="", lets="", vectors="",
+                  sensor=f"Ndut vdd 0 en t3 t2 t1 t0 outp outn {MODEL}", bench=BENCH, saves="", lets="", vectors="",
                   data="model.dat")
     simulate(folder, "model", va, ["model.dat"])
 
     circuit = swept(folder, "circuit.dat", SWEEP)
     model = swept(folder, "model.dat", SWEEP)
     meas.live_in(circuit, circuit["temp-sweep"])
-    for name, record in (("transistor circuit", circuit), ("model", model)):
-        if np.min(record["v(valid)"]) < run.vdd / 2:
-            raise meas.RuleViolation(f"model: VALID of the {name} is low at some temperature")
     return circuit, model
 
 
@@ -255,7 +252,7 @@ def main():
         meas.figures(residuals.items())
         return
 
-    circuit, model = sensor_runs(folder, header, netlist, run, card)
+    circuit, model = sensor_runs(folder, header, netlist, card)
     temp = circuit["temp-sweep"]
     error = fit.reading_error(temp, model["idiff"], temp, circuit["idiff"])
     model_slope, _ = meas.line_fit(temp, model["idiff"])

@@ -14,10 +14,10 @@ ${sensor}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(valid) ${saves}
+save v(outp) v(outn) ${saves}
 dc temp -40 150 5
 let idiff = (v(outp) - v(outn)) / 20e3
 ${lets}
-wrdata ${data} idiff v(valid) ${vectors}
+wrdata ${data} idiff ${vectors}
 .endc
 .end

@@ -1,7 +1,7 @@
 """Bench transient: the Verilog-A model against the whole transistor circuit on one deck, EN rising
 and then a supply dip to 2.0 V. A record outside CI (make model-transient).
 
-The model's card is fitted at the corner as bench model fits it; its wake-up, supply floor and VALID
+The model's card is fitted at the corner as bench model fits it; its wake-up and supply floor
 parameters keep their defaults. The same parameters fitted to the transistor run are printed beside
 them (fit_*), and they are where the defaults come from."""
 import importlib.util
@@ -32,7 +32,7 @@ def runs(bench, folder, header, netlist, card):
     """The same deck on the transistor circuit and on the model with this corner's card."""
     transistors = bench.template(
         "model_transient.sp", header=header, cells=f'.include "{netlist}"\n{bench.top_level()}',
-        sensor=(f'Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense\n.include "{BENCH / "instruments.inc"}"\n'
+        sensor=(f'Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense\n.include "{BENCH / "instruments.inc"}"\n'
                 f'.include "{BENCH / "hints.inc"}"\n'
                 # as in bench wakeup: a TOhm to ground from every node, and KLU for the extracted core
                 ".options rshunt=1e12 klu"),
@@ -41,7 +41,7 @@ def runs(bench, folder, header, netlist, card):
     bench.simulate(folder, "circuit_transient", transistors, ["circuit_transient.dat"])
     (folder / "model_card.spice").write_text(card, encoding="ascii")
     va = bench.template("model_transient.sp", header=header, cells='.include "model_card.spice"',
-                        sensor=f"Ndut vdd 0 en t3 t2 t1 t0 outp outn valid {bench.MODEL}", bench=BENCH, saves="",
+                        sensor=f"Ndut vdd 0 en t3 t2 t1 t0 outp outn {bench.MODEL}", bench=BENCH, saves="",
                         lets="", vectors="", data="model_transient.dat")
     bench.simulate(folder, "model_transient", va, ["model_transient.dat"])
     return (meas.read_wrdata(folder / "circuit_transient.dat"), meas.read_wrdata(folder / "model_transient.dat"))
@@ -53,21 +53,12 @@ def windows(record, run):
     edge = meas.crossings(time, record["v(en)"], run.vdd / 2, rising=True)
     if len(edge) != 1:
         raise meas.MeasureError(f"transient: expected one EN rising edge, found {len(edge)}")
-    start = meas.dip_start(time, vdd, run.vdd)
+    start = transient.dip_start(time, vdd, run.vdd)
     end = transient.dip_end(time, vdd, run.vdd, start)
     later = time > end
-    ramp = meas.dip_start(time[later], vdd[later], run.vdd)
+    ramp = transient.dip_start(time[later], vdd[later], run.vdd)
     bottom = float(time[np.argmin(vdd)])
     return {"edge": float(edge[0]), "start": start, "end": end, "ramp": ramp, "bottom": bottom, "stop": float(time[-1])}
-
-
-def valid_figures(record, at):
-    time, vdd, valid = record["time"], record["v(vdd)"], record["v(valid)"]
-    fall, rise = transient.supply_levels(time, valid, vdd, at["ramp"], at["stop"])
-    return {"delay": transient.valid_delay(time, valid, vdd, at["edge"]),
-            "in_dip": transient.time_high(time, valid, vdd, at["start"], at["end"]),
-            "after_dip": transient.high_again(time, valid, vdd, at["end"], at["ramp"]),
-            "fall": fall, "rise": rise}
 
 
 def fits(circuit, at):
@@ -110,23 +101,15 @@ def main():
     rest = int(np.flatnonzero(circuit["time"] < at["start"])[-1])
     meas.live_in(circuit, run.temp_c, slice(rest, rest + 1))
     meas.live_in(circuit, run.temp_c, slice(-1, None))
-    circuit_valid, model_valid = valid_figures(circuit, at), valid_figures(model, at)
 
-    records = [{"t": record["time"], "y": record["idiff"], "valid": record["v(valid)"], "vdd": record["v(vdd)"]}
-               for record in (circuit, model)]
+    records = [{"t": record["time"], "y": record["idiff"]} for record in (circuit, model)]
     differences = []
     for name, first, last in (("wake", "edge", "start"), ("dip", "start", "ramp"), ("ramp", "ramp", "stop")):
         worst, when = transient.worst_difference(*records, at[first], at[last])
         differences += [(f"{name}_difference_na", worst * 1e9), (f"{name}_difference_at_us", when * 1e6)]
 
-    sides = (("circuit", circuit_valid), ("model", model_valid))
     meas.figures([
-        *((f"{side}_delay_us", values["delay"] * 1e6) for side, values in sides),
         ("dip_length_us", (at["end"] - at["start"]) * 1e6),
-        *((f"{side}_dip_high_us", values["in_dip"] * 1e6) for side, values in sides),
-        *((f"{side}_after_dip_us", values["after_dip"] * 1e6) for side, values in sides),
-        *((f"{side}_valid_fall_v", values["fall"]) for side, values in sides),
-        *((f"{side}_valid_rise_v", values["rise"]) for side, values in sides),
         *differences,
         *fits(circuit, at),
     ])

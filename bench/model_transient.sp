@@ -14,10 +14,10 @@ ${sensor}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) v(outp) v(outn) v(valid) ${saves}
+save v(vdd) v(en) v(outp) v(outn) ${saves}
 tran 20n 1150u
 let idiff = (v(outp) - v(outn)) / 20e3
 ${lets}
-wrdata ${data} v(vdd) v(en) idiff v(valid) ${vectors}
+wrdata ${data} v(vdd) v(en) idiff ${vectors}
 .endc
 .end

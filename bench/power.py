@@ -23,8 +23,6 @@ def main():
     if time[-1] < ON_WINDOW[1]:
         raise meas.MeasureError(f"power: the run ends at {time[-1]:g} s, before the enabled window")
     meas.live_in(record, run.temp_c, slice(-1, None))
-    if record["v(valid)"][-1] < run.vdd / 2:
-        raise meas.RuleViolation("power: VALID is low at the end of the enabled window")
 
     driven_off = average(time, record["idd_driven"], OFF_WINDOW)
     open_off = average(time, record["idd_open"], ON_WINDOW)

@@ -9,22 +9,20 @@ RT3 vdd1 t3 1k
 RT2 0 t2 1k
 RT1 0 t1 1k
 RT0 0 t0 1k
-Xdut vdd1 0 en t3 t2 t1 t0 outp outn valid tsense
+Xdut vdd1 0 en t3 t2 t1 t0 outp outn tsense
 VLOAD vl 0 1.2
 RLP outp vl 10k
 CLP outp vl 10p
 RLN outn vl 10k
 CLN outn vl 10p
-CVALID valid 0 0.5p
 
 * pins open: EN and TRIM left to the weak pulls
 VDD2 vdd2 0 {vdd}
-Xopen vdd2 0 en2 t32 t22 t12 t02 outp2 outn2 valid2 tsense
+Xopen vdd2 0 en2 t32 t22 t12 t02 outp2 outn2 tsense
 RLP2 outp2 vl 10k
 CLP2 outp2 vl 10p
 RLN2 outn2 vl 10k
 CLN2 outn2 vl 10p
-CVALID2 valid2 0 0.5p
 
 * bench instruments on gates only, fed from their own source so that VDD1 measures the sensor alone:
 * a copy of I_P and the OTA window edges
@@ -40,13 +38,13 @@ XWL wl wl 0 0 sg13_hv_nmos w=40u l=24u ng=4 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd1) i(vdd2) v(en) v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir)
+save i(vdd1) i(vdd2) v(en) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(xdut.mir)
 + v(wh) v(wl) i(vip) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 tran 20n 60u
 let idd_driven = -i(vdd1)
 let idd_open = -i(vdd2)
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
-wrdata power.dat idd_driven idd_open v(en) v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout)
+wrdata power.dat idd_driven idd_open v(en) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout)
 + v(xdut.mir) v(wh) v(wl) kick iptat
 .endc

@@ -1,4 +1,4 @@
-"""Off-state figures from bench/power_ramp.sp: VALID, I_diff, the supply current and the open pins on
+"""Off-state figures from bench/power_ramp.sp: I_diff, the supply current and the open pins on
 1 us and 10 us supply ramps, then each instance shown live once EN is driven."""
 import sys
 
@@ -31,16 +31,13 @@ def judge(record, ramp, end, run):
         raise meas.MeasureError(f"power_ramp: the {ramp} ramp's supply is not at {run.vdd:g} V after {end:g} s")
 
     meas.live_in(instance(record, ramp), run.temp_c, slice(-1, None), prefix=f"x{ramp}.")
-    if record[f"v(valid_{ramp})"][-1] < run.vdd / 2:
-        raise meas.RuleViolation(f"power_ramp: VALID of the {ramp} ramp is low with EN driven high")
 
-    valid, _ = largest_above_floor(time, record[f"v(valid_{ramp})"], supply, SUPPLY_FLOOR, WAKE)
     idiff, _ = largest_above_floor(time, record[f"idiff_{ramp}"], supply, SUPPLY_FLOOR, WAKE, magnitude=True)
     idd, _ = largest_in(time, record[f"idd_{ramp}"], settled, WAKE)
     en, _ = largest_in(time, record[f"v(en_{ramp})"], time[0], WAKE)
     trim = max(rail_error(time, record[f"v({pin}_{ramp})"], supply, rest, settled, time[-1])[0]
                for pin, rest in TRIM_REST.items())
-    return {"valid_max_v": valid, "idiff_max_na": idiff * 1e9, "idd_max_ua": idd * 1e6,
+    return {"idiff_max_na": idiff * 1e9, "idd_max_ua": idd * 1e6,
             "en_max_v": en, "trim_error_pct": trim * 100}
 
 

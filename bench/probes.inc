@@ -1,12 +1,11 @@
 * load of the outputs, bench instruments and start hints for a tsense instance xdut on vdd
 
-* 10 kOhm to 1.2 V in parallel with 10 pF on each output, a logic input on VALID
+* 10 kOhm to 1.2 V in parallel with 10 pF on each output
 VLOAD vl 0 1.2
 RLP outp vl 10k
 CLP outp vl 10p
 RLN outn vl 10k
 CLN outn vl 10p
-CVALID valid 0 0.5p
 
 * instruments on gates only: a copy of I_P, and the OTA window edges (VBE plus a PMOS input
 * threshold, the load mirror's gate less an NMOS threshold)

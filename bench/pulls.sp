@@ -12,7 +12,7 @@ VT3 t3 0 0
 VT2 t2 0 {vdd}
 VT1 t1 0 {vdd}
 VT0 t0 0 {vdd}
-Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
+Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense
 
 .control
 set wr_singlescale

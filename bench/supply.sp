@@ -10,7 +10,7 @@ RT3 vdd t3 1k
 RT2 0 t2 1k
 RT1 0 t1 1k
 RT0 0 t0 1k
-Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
+Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense
 
 .control
 set wr_singlescale

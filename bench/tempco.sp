@@ -7,7 +7,7 @@ tsense transfer over temperature: EN high, TRIM pins open, outputs into their lo
 VDD vdd 0 {vdd}
 VENS ens 0 {vdd}
 REN ens en 1k
-Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
+Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense
 
 * bridge headroom: a replica of each output stack (mirror device, then its cascode with the
 * drain on a rail) at the bridge's gate voltages gives each device's VDSAT and the node between the
@@ -26,7 +26,7 @@ XHR8 vdd xdut.vnc hb6 0 sg13_hv_nmos w=12u l=2u ng=1 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(valid) v(xdut.xcore.e8) v(xdut.vb) v(xdut.c8) v(xdut.tap) v(xdut.vbe)
+save v(outp) v(outn) v(xdut.xcore.e8) v(xdut.vb) v(xdut.c8) v(xdut.tap) v(xdut.vbe)
 + v(xdut.otaout) v(xdut.mir) v(wh) v(wl) v(xdut.nb) v(xdut.xstartup.cs)
 + v(xdut.xcore.rtop) i(vip) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids] v(vdd)
 + v(ha1) v(ha2) v(hb5) v(hb6)
@@ -49,7 +49,7 @@ let hr5 = v(hb5) - @n.xhr5.nsg13_hv_nmos[vdss]
 let hr6 = v(outp) - v(hb5) - @n.xhr6.nsg13_hv_nmos[vdss]
 let hr7 = v(hb6) - @n.xhr7.nsg13_hv_nmos[vdss]
 let hr8 = v(outn) - v(hb6) - @n.xhr8.nsg13_hv_nmos[vdss]
-wrdata tempco.dat idiff v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl)
+wrdata tempco.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl)
 + kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
 + hr1 hr2 hr3 hr4 hr5 hr6 hr7 hr8
 .endc

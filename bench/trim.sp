@@ -16,7 +16,7 @@ VT1 t1s 0 {bit1*vdd}
 RT1 t1s t1 {rtrim}
 VT0 t0s 0 {bit0*vdd}
 RT0 t0s t0 {rtrim}
-Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
+Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense
 
 .control
 set wr_singlescale

@@ -15,12 +15,11 @@ RT3fast t3s_fast t3_fast 1k
 RT2fast t2s_fast t2_fast 1k
 RT1fast t1s_fast t1_fast 1k
 RT0fast t0s_fast t0_fast 1k
-Xdut_fast vdd_fast 0 en_fast t3_fast t2_fast t1_fast t0_fast outp_fast outn_fast valid_fast tsense
+Xdut_fast vdd_fast 0 en_fast t3_fast t2_fast t1_fast t0_fast outp_fast outn_fast tsense
 RLPfast outp_fast vl 10k
 CLPfast outp_fast vl 10p
 RLNfast outn_fast vl 10k
 CLNfast outn_fast vl 10p
-CVfast valid_fast 0 0.5p
 
 * slow: 1 ms ramp, enable tied to the supply
 Vslow vdd_slow 0 PWL(0 0 1m {vdd})
@@ -33,12 +32,11 @@ RT3slow t3s_slow t3_slow 1k
 RT2slow t2s_slow t2_slow 1k
 RT1slow t1s_slow t1_slow 1k
 RT0slow t0s_slow t0_slow 1k
-Xdut_slow vdd_slow 0 en_slow t3_slow t2_slow t1_slow t0_slow outp_slow outn_slow valid_slow tsense
+Xdut_slow vdd_slow 0 en_slow t3_slow t2_slow t1_slow t0_slow outp_slow outn_slow tsense
 RLPslow outp_slow vl 10k
 CLPslow outp_slow vl 10p
 RLNslow outn_slow vl 10k
 CLNslow outn_slow vl 10p
-CVslow valid_slow 0 0.5p
 
 * dip: up to 3.6 V in 1 us, then down to 1.2 V and back with 10 us edges
 Vdip vdd_dip 0 PWL(0 0 1u 3.6 100u 3.6 110u 1.2 120u 1.2 130u 3.6)
@@ -51,12 +49,11 @@ RT3dip t3s_dip t3_dip 1k
 RT2dip t2s_dip t2_dip 1k
 RT1dip t1s_dip t1_dip 1k
 RT0dip t0s_dip t0_dip 1k
-Xdut_dip vdd_dip 0 en_dip t3_dip t2_dip t1_dip t0_dip outp_dip outn_dip valid_dip tsense
+Xdut_dip vdd_dip 0 en_dip t3_dip t2_dip t1_dip t0_dip outp_dip outn_dip tsense
 RLPdip outp_dip vl 10k
 CLPdip outp_dip vl 10p
 RLNdip outn_dip vl 10k
 CLNdip outn_dip vl 10p
-CVdip valid_dip 0 0.5p
 
 VLOAD vl 0 1.2
 

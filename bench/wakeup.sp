@@ -16,9 +16,9 @@ RT3 t3s t3 1k
 RT2 t2s t2 1k
 RT1 t1s t1 1k
 RT0 t0s t0 1k
-Xdut vdd 0 en t3 t2 t1 t0 outp outn valid tsense
+Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense
 
-.save v(outp) v(outn) v(valid) v(en) v(xdut.xcore.e8) v(xdut.vb) v(xdut.c8) v(xdut.tap) v(xdut.vbe)
+.save v(outp) v(outn) v(en) v(xdut.xcore.e8) v(xdut.vb) v(xdut.c8) v(xdut.tap) v(xdut.vbe)
 + v(xdut.otaout) v(xdut.mir) v(xdut.det) v(wh) v(wl) v(xdut.nb) v(xdut.xstartup.cs)
 + v(xdut.xcore.rtop) @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids] i(vip)
 
@@ -48,7 +48,7 @@ let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
 let vce_q8 = v(xdut.c8) - v(xdut.xcore.e8)
-wrdata wakeup_tran.dat idiff v(en) v(valid) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
+wrdata wakeup_tran.dat idiff v(en) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
 
 * the same two windows at the lowest and the highest trim code, for the npn13G2 VCE alone
 alterparam bit3=0

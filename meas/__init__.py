@@ -2,7 +2,7 @@
 
 Reads ngspice wrdata files and turns swept or transient data into figures:
 line fits, zero crossings, linearity, settling time, loop gain and phase
-margin, the output error while VALID is high, liveness rules, and the `name = value` lines the benches print.
+margin, liveness rules, and the `name = value` lines the benches print.
 Every function raises MeasureError (a ValueError) instead of returning a
 default when its input is missing or garbled or the result cannot be
 decided.
@@ -29,7 +29,6 @@ from .report import figure, figures, format_value, worst, worst_abs
 from .sensor import Liveness, Run, check_live, crossings, live_in, ota_window, run_from_environment, run_post
 from .settle import settling_time
 from .spicedata import WrData, read_table, read_wrdata
-from .valid import SUPPLY_FLOOR_V, VALID_HIGH_V, dip_start, error_while_high, settled_value, valid_high
 
 __all__ = [
     "Liveness",
@@ -44,8 +43,6 @@ __all__ = [
     "MeasureError",
     "RuleViolation",
     "WrData",
-    "dip_start",
-    "error_while_high",
     "figure",
     "figures",
     "format_value",
@@ -62,10 +59,6 @@ __all__ = [
     "ptat_live",
     "read_table",
     "read_wrdata",
-    "settled_value",
-    "SUPPLY_FLOOR_V",
-    "VALID_HIGH_V",
-    "valid_high",
     "settling_time",
     "startup_released",
     "tap_live",

@@ -1,17 +1,17 @@
 // tsense: PTAT minus CTAT current, nulled near 50 C, times ten into OUTP and OUTN.
 // The defaults are the fit of the block runs of bench model at tt; the bench writes each
-// corner's own fit on the .model card. The wake-up, floor and VALID defaults are bench
-// transient's fits at tt, kept at every corner.
+// corner's own fit on the .model card. The wake-up and floor defaults are bench transient's
+// fits at tt, kept at every corner.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
-    inout VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID;
-    electrical VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID;
+module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN);
+    inout VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN;
+    electrical VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN;
 
-    // wake-up, supply and VALID state (see the analog block)
-    electrical dead, wake, core, sag, supply, delay;
+    // wake-up and supply floor state (see the analog block)
+    electrical dead, wake, core, sag;
 
     // reference temperatures
     parameter real t_ref = 323.15 from (0:inf);             // K, 50 C, where the fit's polynomials are centred
@@ -53,14 +53,13 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
     parameter real v_pull = 0.1 from (0:inf);               // V, span over which a pull reaches its full current
     parameter real v_logic = 0.05 from (0:inf);             // V, width of the input thresholds at VDD/2
     parameter real i_dd_bias = 20e-6 from [0:inf);          // A, bench power's 61 uA at tt less the bridge's 41 uA
-    parameter real r_valid = 1e3 from (0:inf);              // Ohm, VALID driver
 
     // wake-up, bench transient at tt (fit_dead_us, fit_core_us, fit_kick_ua)
     parameter real t_dead = 0.673e-6 from (0:inf);          // s, EN to the first output current
     parameter real t_core = 0.593e-6 from (0:inf);          // s, each of the core's two lags
     parameter real i_kick = 186.6e-6;                       // A, start-up kick on I_diff, peak i_kick/e at t_dead + t_core
     parameter real t_off = 20e-9 from (0:inf);              // s, EN low or supply low to outputs off
-    parameter real v_core = 1.1 from (0:inf);               // V, lowest VDD at which the core runs, bench valid_slow_ramp at tt
+    parameter real v_core = 1.1 from (0:inf);               // V, lowest VDD at which the core runs, 1 ms supply ramp at tt
 
     // output below the supply floor, bench transient at tt (fit_floor_*)
     parameter real v_out_floor = 2.609 from (0:inf);        // V, VDD under which the output departs
@@ -69,17 +68,10 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
     parameter real t_out_build = 0.922e-6 from (0:inf);     // s, lag of the departure while it grows
     parameter real t_out_recover = 2.65e-6 from (0:inf);    // s, lag of the departure while it shrinks
 
-    // VALID, bench transient at tt (circuit_valid_rise_v, circuit_valid_fall_v, circuit_delay_us);
-    // bench floor and bench wakeup (valid_delay_us) once the rebuilt start-up cell is in
-    parameter real v_valid_rise = 1.967 from (0:inf);       // V, VDD at which the supply condition is met, rising
-    parameter real v_valid_fall = 1.953 from (0:inf);       // V, VDD at which it fails, falling
-    parameter real t_valid = 0.867e-6 from (0:inf);         // s, timer from all three conditions to VALID high, sets the delay after EN
-    parameter real t_valid_fall = 20e-9 from (0:inf);       // s, a condition failing to VALID low (about 1 us once rebuilt)
-
     real temp, vt, dt, leak;
     real en_on, bit3, bit2, bit1, bit0, code;
     real r_ptat_t, r_ctat_t, i_ptat_ideal, i_p, vbe, v_tap, i_c;
-    real vdd, core_on, started, tau_core, kick, departure, supply_level, supply_ok, running, ready;
+    real vdd, core_on, started, tau_core, kick, departure;
     real depth, tau_sag;
 
     analog begin
@@ -149,20 +141,5 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN, VALID);
         I(VDD, OUTN) <+ V(core) * gain_outn_ctat * i_c;
         I(OUTN, VSS) <+ V(core) * (gain_outn_ptat * i_p + g_outn * (V(OUTN, VSS) - v_out)) + kick + departure;
         I(VDD, VSS) <+ V(core) * i_dd_bias;
-
-        // supply condition with hysteresis: met above v_valid_rise, lost below v_valid_fall
-        supply_level = v_valid_rise - (v_valid_rise - v_valid_fall) * V(supply);
-        I(supply) <+ V(supply) - 0.5 * (1 + tanh((vdd - supply_level) / 1e-3));
-        I(supply) <+ t_off * ddt(V(supply));
-
-        // VALID: a timer that charges towards 4 while the core runs, EN is high and the supply is
-        // met, passes 1 after t_valid, and is emptied whenever one of the three fails
-        running = 0.5 * (1 + tanh((V(core) - 0.5) / 0.01));
-        supply_ok = 0.5 * (1 + tanh((V(supply) - 0.5) / 0.01));
-        ready = en_on * running * supply_ok;
-        I(delay) <+ t_valid * ddt(V(delay));
-        I(delay) <+ -ready * (4 - V(delay)) * ln(4.0 / 3.0);
-        I(delay) <+ (1 - ready) * V(delay) * t_valid * ln(4.0) / t_valid_fall;
-        I(VALID, VSS) <+ (V(VALID, VSS) - vdd * 0.5 * (1 + tanh((V(delay) - 1) / 0.05))) / r_valid;
     end
 endmodule

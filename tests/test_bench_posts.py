@@ -25,18 +25,18 @@ LIVE_SWEPT = [E8, TAP, VBE, OTA, MIR, "v(wh)", "v(wl)", "kick", "iptat"]
 NPN = ["vce_q8", "v(xdut.vb)", "v(xdut.nb)", "v(xdut.xstartup.cs)", "v(xdut.xcore.rtop)"]
 HEADROOM = [f"hr{index}" for index in range(1, 9)]
 
-TEMPCO = ["temp-sweep", "idiff", "v(valid)", *LIVE, *NPN, *HEADROOM]
+TEMPCO = ["temp-sweep", "idiff", *LIVE, *NPN, *HEADROOM]
 WAKEUP_DC = ["outp", "idiff", *LIVE]
-WAKEUP_TRAN = ["time", "idiff", "v(en)", "v(valid)", *LIVE, *NPN]
+WAKEUP_TRAN = ["time", "idiff", "v(en)", *LIVE, *NPN]
 WAKEUP_CODE = ["time", *LIVE, *NPN]
 LOOP_OP = ["vdd"] + [name.replace("xdut.", "") for name in LIVE]
 LOOP_AC = ["frequency", "v(gx)", "i(vprobe)"]
-POWER = ["time", "idd_driven", "idd_open", "v(en)", "v(valid)", *LIVE_SWEPT]
+POWER = ["time", "idd_driven", "idd_open", "v(en)", *LIVE_SWEPT]
 SUPPLY_VDD = ["v-sweep", "idiff", *LIVE_SWEPT]
 SWEPT = ["temp-sweep", "idiff", *LIVE_SWEPT]
 STARTUP_CASES = ("fast", "slow", "late")
 STARTUP = ["time"] + [name.format(case) for case in STARTUP_CASES
-                      for name in ("v(xdut_{}.xcore.e8)", "kick_{}", "iptat_{}", "v(valid_{})")]
+                      for name in ("v(xdut_{}.xcore.e8)", "kick_{}", "iptat_{}")]
 LOOP_CODES = (0, 8, 15)
 LOOP_TEMPS = (-40, 55, 150)
 
@@ -116,7 +116,7 @@ def tempco_record(order=1, null=50.0, linearity=1.5, last=150.0):
     bow = (temp - 55) ** 2
     curvature = linearity * SLOPE / (bow.max() - bow.mean())
     values = {"temp-sweep": temp, "idiff": SLOPE * (temp - null) + curvature * (bow - (null - 55) ** 2),
-              "v(valid)": np.full(temp.size, 3.3), **live(temp, temp.size), OTA: 0.6 + 0.3 * ramp}
+              **live(temp, temp.size), OTA: 0.6 + 0.3 * ramp}
     values |= {name: level + 0.1 * ramp for name, level in zip(NPN, ordered(np.linspace(0.6, 1.1, 5), order))}
     values |= {name: level + 0.05 * ramp for name, level in zip(HEADROOM, ordered(np.linspace(0.15, 0.5, 8), order))}
     return {"tempco.dat": (TEMPCO, values)}
@@ -146,12 +146,7 @@ def break_ota(values, index):
     values[OTA][index] = 0.05
 
 
-def break_valid(values, index):
-    values["v(valid)"][index] = 0.2
-
-
-@pytest.mark.parametrize("spoil, index", [(break_tap, -1), (break_ptat, 0), (break_kick, 20), (break_ota, -1),
-                                          (break_valid, 30)])
+@pytest.mark.parametrize("spoil, index", [(break_tap, -1), (break_ptat, 0), (break_kick, 20), (break_ota, -1)])
 def test_tempco_dead(tmp_path, spoil, index):
     record = tempco_record()
     spoil(record["tempco.dat"][1], index)
@@ -181,16 +176,12 @@ WAKEUP_EDGES = (1.005e-6, 61.005e-6, 62.005e-6)
 
 
 def wakeup_record(order=1, vdd=3.0, temp=-40.0):
-    """Settling from FINAL - amplitude with time constant TAU after each EN edge; VALID high after a delay."""
-    up, down, again = WAKEUP_EDGES
-    amplitudes, delays = ordered([6e-6, 1.5e-6], order), ordered([3.2e-6, 1.7e-6], order)
-    valid_off = ordered([0.05, 0.12], order)
-    valid_breaks = [(0, valid_off[0]), (up + delays[0] - 1e-8, valid_off[0]), (up + delays[0] + 1e-8, vdd),
-                    (down + 2e-8, vdd), (down + 4e-8, valid_off[1]), (again + delays[1] - 1e-8, valid_off[1]),
-                    (again + delays[1] + 1e-8, vdd), (122e-6, vdd)]
+    """Settling from FINAL - amplitude with time constant TAU after each EN edge."""
+    up, _, again = WAKEUP_EDGES
+    amplitudes = ordered([6e-6, 1.5e-6], order)
     en_breaks = [(0, 0), (1e-6, 0), (1.01e-6, vdd), (61e-6, vdd), (61.01e-6, 0), (62e-6, 0), (62.01e-6, vdd),
                  (122e-6, vdd)]
-    time = np.unique(np.round(np.concatenate([np.arange(6101) * 20e-9, [t for t, _ in valid_breaks + en_breaks]]), 15))
+    time = np.unique(np.round(np.concatenate([np.arange(6101) * 20e-9, [t for t, _ in en_breaks]]), 15))
     first = time < again
     since = np.where(first, time - up, time - again)
     amplitude = np.where(first, amplitudes[0], amplitudes[1])
@@ -198,8 +189,7 @@ def wakeup_record(order=1, vdd=3.0, temp=-40.0):
     ramp = ordered(time / time[-1], order)
     dc = {"outp": 1.2, "idiff": FINAL, **live(temp, 1)}
     tran = {"time": time, "idiff": FINAL - amplitude * np.exp(-np.maximum(since, 0) / TAU),
-            "v(en)": np.interp(time, *zip(*en_breaks)), "v(valid)": np.interp(time, *zip(*valid_breaks)),
-            **live(temp, time.size)}
+            "v(en)": np.interp(time, *zip(*en_breaks)), **live(temp, time.size)}
     # dead while EN is low: the post checks liveness only at the end of each window
     tran[E8] = np.where(on, tran[E8], 0.0)
     tran["iptat"] = np.where(on, tran["iptat"], 0.0)
@@ -216,14 +206,9 @@ def wakeup_record(order=1, vdd=3.0, temp=-40.0):
 @pytest.mark.parametrize("order", [1, -1])
 def test_wakeup_known_answer(tmp_path, order):
     settle = ordered([TAU * math.log(6e-6 / 100e-9) * 1e6, TAU * math.log(1.5e-6 / 100e-9) * 1e6], order)
-    # the first sample with VALID high is 10 ns after each rise; the larger error is the long-off window's
-    error = 6e-6 * math.exp(-(3.2e-6 + 1e-8) / TAU) * 1e9
-    # VALID crosses its high level on a 20 ns edge from 0.05 V to VDD
-    delay = 3.2 - 0.01 + 0.02 * (0.8 - 0.05) / (3.0 - 0.05)
     figures = measure("wakeup", tmp_path, wakeup_record(order), COLD)
     assert figures == pytest.approx({"settle_us": max(settle), "settle_long_off_us": settle[0],
-                                     "settle_short_off_us": settle[1], "valid_delay_us": delay,
-                                     "valid_off_max_v": 0.12, "valid_error_na": error,
+                                     "settle_short_off_us": settle[1],
                                      "vce_code_1000_v": 1.2, "vce_code_0000_v": 1.3 if order > 0 else 1.25,
                                      "vce_code_1111_v": 1.25 if order > 0 else 1.3, "vce_max_v": 1.3},
                                     rel=1e-4, abs=1e-3)
@@ -244,29 +229,12 @@ def wakeup_not_settled(record):
     tran["idiff"] += 0.3e-6 * (tran["time"] > 100e-6)
 
 
-def wakeup_valid_low_at_end(record):
-    tran = record["wakeup_tran.dat"][1]
-    tran["v(valid)"][tran["time"] > WAKEUP_EDGES[2]] = 0.12
-
-
-def wakeup_valid_glitch(record):
-    tran = record["wakeup_tran.dat"][1]
-    tran["v(valid)"][(tran["time"] > 20e-6) & (tran["time"] < 20.5e-6)] = 0.12
-
-
 def wakeup_code_end_dead(record):
     record["wakeup_code_1111.dat"][1][E8][-1] = 0.0
 
 
-def wakeup_valid_readable_while_off(record):
-    """1.0 V is under half of VDD but above the 0.8 V that a receiver could read as high."""
-    tran = record["wakeup_tran.dat"][1]
-    tran["v(valid)"][tran["time"] <= WAKEUP_EDGES[0] + 1e-7] = 1.0
-
-
 @pytest.mark.parametrize("spoil", [wakeup_tap, wakeup_ptat_end_of_first_window, wakeup_not_settled,
-                                   wakeup_valid_low_at_end, wakeup_valid_glitch, wakeup_code_end_dead,
-                                   wakeup_valid_readable_while_off])
+                                   wakeup_code_end_dead])
 def test_wakeup_dead(tmp_path, spoil):
     record = wakeup_record()
     spoil(record)
@@ -358,8 +326,7 @@ def power_record(open_levels=OPEN_LOW, vdd=3.3, temp=27.0, end=60e-6):
     time = np.round(np.arange(round(end / 20e-9) + 1) * 20e-9, 15)
     return {"power.dat": (POWER, {
         "time": time, "idd_driven": steps(time, DRIVEN), "idd_open": steps(time, open_levels),
-        "v(en)": np.interp(time, [0, 20e-6, 20.01e-6, end], [0, 0, vdd, vdd]),
-        "v(valid)": np.interp(time, [0, 24e-6, 24.01e-6, end], [0, 0, vdd, vdd]), **live(temp, time.size)})}
+        "v(en)": np.interp(time, [0, 20e-6, 20.01e-6, end], [0, 0, vdd, vdd]), **live(temp, time.size)})}
 
 
 @pytest.mark.parametrize("open_levels, open_off", [(OPEN_LOW, 0.065), (OPEN_HIGH, 0.81)])
@@ -370,7 +337,7 @@ def test_power_known_answer(tmp_path, open_levels, open_off):
                                      "idd_off_ua": max(driven_off, open_off)}, rel=1e-5)
 
 
-@pytest.mark.parametrize("vector, value", [(TAP, VBE_VOLTS + 20e-3), ("v(valid)", 1.0)])
+@pytest.mark.parametrize("vector, value", [(TAP, VBE_VOLTS + 20e-3), (E8, 0.5 * v_ptat(27.0))])
 def test_power_dead_at_the_end(tmp_path, vector, value):
     record = power_record()
     record["power.dat"][1][vector][-1] = value
@@ -410,7 +377,7 @@ def test_supply_dead(tmp_path, name, spoil, index):
 
 # startup.py
 
-def startup_record(ends=(2e-6, 2e-6, 2e-6), temp=-40.0, vdd=3.0):
+def startup_record(ends=(2e-6, 2e-6, 2e-6), temp=-40.0):
     """PTAT current overshooting to 1.5 times its end value before settling."""
     time = np.linspace(0, 1.05e-3, 1051)
     values = {"time": time}
@@ -418,7 +385,6 @@ def startup_record(ends=(2e-6, 2e-6, 2e-6), temp=-40.0, vdd=3.0):
         values[f"v(xdut_{case}.xcore.e8)"] = np.interp(time, [0, 0.3e-3, 0.6e-3], [0, 0, v_ptat(temp)])
         values[f"kick_{case}"] = np.interp(time, [0, 0.3e-3, 0.5e-3], [0, 1e-6, 1e-12])
         values[f"iptat_{case}"] = np.interp(time, [0, 0.3e-3, 0.6e-3, 0.9e-3], [0, 0, 1.5 * end, end])
-        values[f"v(valid_{case})"] = np.interp(time, [0, 0.7e-3, 0.71e-3], [0, 0, vdd])
     return {"startup.dat": (STARTUP, values)}
 
 

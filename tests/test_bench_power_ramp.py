@@ -6,7 +6,7 @@ import pytest
 from test_bench_posts import TT, assert_dead, assert_error, live, measure, save, spoil_file
 
 RAMPS = {"fast": 1e-6, "slow": 10e-6}
-FIGURES = ("valid_max_v", "idiff_max_na", "idd_max_ua", "en_max_v", "trim_error_pct")
+FIGURES = ("idiff_max_na", "idd_max_ua", "en_max_v", "trim_error_pct")
 NETS = ("xcore.e8", "tap", "vbe", "otaout", "mir")
 
 
@@ -16,7 +16,7 @@ def columns():
         short = ramp[0]
         names += [f"v(vdd_{ramp})", f"idd_{ramp}", f"v(en_{ramp})"]
         names += [f"v({pin}_{ramp})" for pin in ("t3", "t2", "t1", "t0")]
-        names += [f"v(valid_{ramp})", f"idiff_{ramp}"] + [f"v(x{ramp}.{net})" for net in NETS]
+        names += [f"idiff_{ramp}"] + [f"v(x{ramp}.{net})" for net in NETS]
         names += [f"v(wh{short})", f"v(wl{short})", f"kick_{ramp}", f"iptat_{ramp}"]
     return names
 
@@ -25,10 +25,9 @@ def pulse(time, at, height):
     return np.where(np.isclose(time, at), height, 0.0)
 
 
-def ramp_values(time, ramp, end, valid, idiff, idd, en, trim_drop, vdd=3.3, temp=27.0):
-    """One instance: off until 50 us with the excursions given at 20 us, EN driven after 50 us,
-    VALID high from 60 us. Below the supply floor, within 5 us of the ramp's end and after the
-    wake it does far worse."""
+def ramp_values(time, ramp, end, idiff, idd, en, trim_drop, vdd=3.3, temp=27.0):
+    """One instance: off until 50 us with the excursions given at 20 us, EN driven after 50 us.
+    Below the supply floor, within 5 us of the ramp's end and after the wake it does far worse."""
     supply = np.clip(time / end, 0, 1) * vdd
     woken = time > 50e-6
     early = 0.2 * end
@@ -39,7 +38,6 @@ def ramp_values(time, ramp, end, valid, idiff, idd, en, trim_drop, vdd=3.3, temp
               f"v(t3_{ramp})": supply - pulse(time, 25e-6, trim_drop * vdd) - pulse(time, unsettled, 0.5 * vdd),
               f"v(t2_{ramp})": np.zeros_like(time), f"v(t1_{ramp})": np.full_like(time, 0.001),
               f"v(t0_{ramp})": pulse(time, unsettled, 0.4 * vdd),
-              f"v(valid_{ramp})": np.where(time >= 60e-6, supply, pulse(time, 20e-6, valid) + pulse(time, early, 0.5)),
               f"idiff_{ramp}": (pulse(time, 20e-6, idiff) + pulse(time, early, 300e-9)
                                 + np.where(woken, 5e-6, 0))}
     sensor = live(temp, time.size, prefix=f"x{ramp}.")
@@ -50,8 +48,8 @@ def ramp_values(time, ramp, end, valid, idiff, idd, en, trim_drop, vdd=3.3, temp
     return values
 
 
-FAST = dict(valid=0.3, idiff=40e-9, idd=0.2e-6, en=0.15, trim_drop=0.05)
-SLOW = dict(valid=0.1, idiff=-70e-9, idd=0.5e-6, en=0.3, trim_drop=0.02)
+FAST = dict(idiff=40e-9, idd=0.2e-6, en=0.15, trim_drop=0.05)
+SLOW = dict(idiff=-70e-9, idd=0.5e-6, en=0.3, trim_drop=0.02)
 
 
 def ramp_record(fast=FAST, slow=SLOW, end=80e-6):
@@ -63,7 +61,7 @@ def ramp_record(fast=FAST, slow=SLOW, end=80e-6):
 
 
 def expected(case):
-    return {"valid_max_v": case["valid"], "idiff_max_na": abs(case["idiff"]) * 1e9,
+    return {"idiff_max_na": abs(case["idiff"]) * 1e9,
             "idd_max_ua": (case["idd"] + 10e-9) * 1e6, "en_max_v": case["en"] + 0.01,
             "trim_error_pct": case["trim_drop"] * 100}
 
@@ -77,7 +75,7 @@ def test_power_ramp_known_answer_in_both_orders(tmp_path, fast, slow):
     assert figures == pytest.approx(want, rel=1e-6, abs=1e-9)
 
 
-@pytest.mark.parametrize("vector, value", [("v(xslow.tap)", 0.68), ("v(valid_fast)", 1.0)])
+@pytest.mark.parametrize("vector, value", [("v(xslow.tap)", 0.68), ("v(xfast.xcore.e8)", 0.01)])
 def test_power_ramp_dead_at_the_end(tmp_path, vector, value):
     record = ramp_record()
     record["power_ramp.dat"][1][vector][-1] = value

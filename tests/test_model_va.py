@@ -42,7 +42,7 @@ def run(tmp_path, en, trim_lines):
 VDD vdd 0 3.3
 VEN en 0 {en}
 {trim_lines}
-N1 vdd 0 en t3 t2 t1 t0 outp outn valid tsense_card
+N1 vdd 0 en t3 t2 t1 t0 outp outn tsense_card
 .model tsense_card tsense {card}
 VLOAD vl 0 1.2
 RLP outp vl 10k
@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 dc temp -40 150 95
 let idiff = (v(outp) - v(outn)) / 20e3
-wrdata out.dat idiff v(valid)
+wrdata out.dat idiff
 .endc
 .end
 """
@@ -68,7 +68,6 @@ def test_open_trim_pins_read_1000_and_outputs_follow_the_equations(tmp_path):
     for temp, idiff in zip(TEMPS, record["idiff"]):
         assert idiff == pytest.approx(expected_idiff(temp, 8), rel=1e-4, abs=1e-10)
     assert record["idiff"][0] < 0 < record["idiff"][-1]
-    assert np.all(record["v(valid)"] > 3.2)
 
 
 def test_driven_code_moves_r_ctat(tmp_path):
@@ -78,14 +77,12 @@ def test_driven_code_moves_r_ctat(tmp_path):
         assert idiff == pytest.approx(expected_idiff(temp, 15), rel=1e-4, abs=1e-10)
 
 
-def test_disabled_model_is_off_with_valid_low(tmp_path):
+def test_disabled_model_is_off(tmp_path):
     record = run(tmp_path, 0, "")
     assert np.all(np.abs(record["idiff"]) < 1e-12)
-    assert np.all(record["v(valid)"] < 0.1)
 
 
-TIMING = {"t_dead": 1e-6, "t_core": 1e-6, "i_kick": 100e-6, "t_valid": 5e-6, "t_valid_fall": 20e-9,
-          "v_valid_rise": 2.9, "v_valid_fall": 2.8, "v_out_floor": 2.5, "g_out_floor": 10e-6, "v_out_knee": 0.01,
+TIMING = {"t_dead": 1e-6, "t_core": 1e-6, "i_kick": 100e-6, "v_out_floor": 2.5, "g_out_floor": 10e-6, "v_out_knee": 0.01,
           "t_out_build": 1e-6, "t_out_recover": 2e-6, "v_core": 1.1}
 
 
@@ -94,7 +91,7 @@ def transient(tmp_path, supply, stop):
     deck = f"""tsense model timing test
 VDD vdd 0 PWL({supply})
 VEN en 0 PWL(0 0 1u 0 1.001u 3.3)
-N1 vdd 0 en t3 t2 t1 t0 outp outn valid tsense_card
+N1 vdd 0 en t3 t2 t1 t0 outp outn tsense_card
 .model tsense_card tsense {card}
 VLOAD vl 0 1.2
 RLP outp vl 10k
@@ -105,7 +102,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5n {stop}
 let idiff = (v(outp) - v(outn)) / 20e3
-wrdata out.dat v(vdd) idiff v(valid)
+wrdata out.dat v(vdd) idiff
 .endc
 .end
 """
@@ -114,13 +111,7 @@ wrdata out.dat v(vdd) idiff v(valid)
     return read_wrdata(tmp_path / "out.dat")
 
 
-def edges(record, rising):
-    high = record["v(valid)"] > 1.65
-    index = np.flatnonzero(~high[:-1] & high[1:] if rising else high[:-1] & ~high[1:])
-    return record["time"][index + 1]
-
-
-def test_wake_up_kick_and_valid_timer(tmp_path):
+def test_wake_up_kick(tmp_path):
     record = transient(tmp_path, "0 3.3", 30e-6)
     time, idiff = record["time"], record["idiff"]
     final = expected_idiff(27.0, 8)
@@ -130,22 +121,19 @@ def test_wake_up_kick_and_valid_timer(tmp_path):
     assert time[peak] == pytest.approx(3.0e-6, abs=0.1e-6)
     assert idiff[peak] == pytest.approx(100e-6 / np.e + final * (1 - 2 / np.e), rel=0.02)
     assert idiff[-1] == pytest.approx(final, rel=1e-3)
-    # VALID: the core past half way (x = 1.678 after the dead time), then t_valid
-    assert list(edges(record, True)) == pytest.approx([1e-6 + 1e-6 + 1.678e-6 + 5e-6], abs=0.1e-6)
 
 
-@pytest.mark.parametrize("low, falls", [(2.85, False), (2.3, True)])
-def test_valid_floor_with_hysteresis_and_timer_restart(tmp_path, low, falls):
+@pytest.mark.parametrize("low", [2.3, 2.0])
+def test_output_departs_below_the_supply_floor(tmp_path, low):
     supply = f"0 3.3 20u 3.3 20.1u {low} 25u {low} 25.1u 3.3"
     record = transient(tmp_path, supply, 45e-6)
-    if not falls:
-        assert len(edges(record, False)) == 0
-        return
-    # falls once VDD passes v_valid_fall, rises t_valid after it is back above v_valid_rise
-    drop = 20e-6 + 0.1e-6 * (3.3 - 2.8) / (3.3 - low)
-    back = 25e-6 + 0.1e-6 * (2.9 - low) / (3.3 - low)
-    assert list(edges(record, False)) == pytest.approx([drop], abs=0.05e-6)
-    assert edges(record, True)[-1] == pytest.approx(back + 5e-6, abs=0.1e-6)
-    # the output below v_out_floor departs by g_out_floor per volt after t_out_build
-    at = np.argmin(np.abs(record["time"] - 25e-6))
-    assert record["idiff"][at] - expected_idiff(27.0, 8) == pytest.approx(10e-6 * (2.5 - low) * (1 - np.exp(-4.9)), rel=0.02)
+    time, idiff = record["time"], record["idiff"]
+    final = expected_idiff(27.0, 8)
+    # below v_out_floor the output departs by g_out_floor per volt, building with t_out_build
+    at = np.argmin(np.abs(time - 25e-6))
+    assert idiff[at] - final == pytest.approx(10e-6 * (2.5 - low) * (1 - np.exp(-4.9)), rel=0.02)
+    # back above it the departure shrinks with t_out_recover, from where VDD passes v_out_floor
+    back = 25e-6 + 0.1e-6 * (2.5 - low) / (3.3 - low)
+    later = np.argmin(np.abs(time - (back + 2e-6)))
+    assert idiff[later] - final == pytest.approx(10e-6 * (2.5 - low) * np.exp(-1), rel=0.05)
+    assert idiff[-1] == pytest.approx(final, rel=1e-3)

@@ -9,13 +9,8 @@ RUNS = ROOT / "build" / "records" / "transient" / "spec" / "transient"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 LINES = [
-    ("VALID delay after EN, transistors / model (us)", "circuit_delay_us", "model_delay_us"),
     ("dip to 2.0 V, from leaving to regaining the supply (us)", "dip_length_us"),
-    ("VALID high in the dip, transistors / model (us)", "circuit_dip_high_us", "model_dip_high_us"),
-    ("VALID low after the dip, transistors / model (us)", "circuit_after_dip_us", "model_after_dip_us"),
-    ("VALID falls on the slow ramp at VDD, transistors / model (V)", "circuit_valid_fall_v", "model_valid_fall_v"),
-    ("VALID rises on the slow ramp at VDD, transistors / model (V)", "circuit_valid_rise_v", "model_valid_rise_v"),
-    ("largest I_diff difference while both VALIDs are high, wake-up (nA)", "wake_difference_na"),
+    ("largest I_diff difference, wake-up (nA)", "wake_difference_na"),
     ("  at (us)", "wake_difference_at_us"),
     ("same, dip (nA)", "dip_difference_na"),
     ("  at (us)", "dip_difference_at_us"),

@@ -43,11 +43,9 @@ def wakeup(run, out):
     upper.plot(time[window], record["idiff"][window] * 1e6)
     upper.set_ylabel("I_diff (uA)")
     upper.set_title("Wake-up at ss_cold, 3.0 V, -40 C (bench wakeup, signoff run, core extracted)", fontsize=10)
-    lower.plot(time[window], record["v(en)"][window], label="EN")
-    lower.plot(time[window], record["v(valid)"][window], label="VALID")
-    lower.set_ylabel("V")
+    lower.plot(time[window], record["v(en)"][window])
+    lower.set_ylabel("EN (V)")
     lower.set_xlabel("time (us)")
-    lower.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "tsense_wakeup.png", dpi=80)
 

@@ -40,17 +40,16 @@ RLP outp vl 10k
 CLP outp vl 10p
 RLN outn vl 10k
 CLN outn vl 10p
-CVALID valid 0 0.5p
 VT3 t3 0 0
 VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
-Ndut vdd 0 en t3 t2 t1 t0 outp outn valid tsense_model
+Ndut vdd 0 en t3 t2 t1 t0 outp outn tsense_model
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(valid)
+save v(outp) v(outn)
 {sweeps}
 .endc
 .end
@@ -72,7 +71,7 @@ def sweeps(vdd):
         for bit, source in zip((3, 2, 1, 0), ("vt3", "vt2", "vt1", "vt0")):
             lines.append(f"alter {source} dc={vdd * ((code >> bit) & 1):g}")
         lines += [f"dc temp {TEMP[0]:g} {TEMP[-1]:g} 1", "let idiff = (v(outp) - v(outn)) / 20e3",
-                  f"wrdata code_{code}.dat idiff v(valid)"]
+                  f"wrdata code_{code}.dat idiff"]
     return "\n".join(lines)
 
 
@@ -96,8 +95,6 @@ def model_run(name, card, vdd):
         record = meas.read_wrdata(folder / f"code_{code}.dat")
         if record["temp-sweep"].shape != TEMP.shape or np.any(np.abs(record["temp-sweep"] - TEMP) > 1e-6):
             raise meas.MeasureError(f"records: {folder}/code_{code}.dat is not the 1 C sweep")
-        if np.min(record["v(valid)"]) < vdd / 2:
-            raise meas.RuleViolation(f"records: VALID of the model is low at code {code} ({folder})")
         family.append(record["idiff"])
     return np.array(family)
 

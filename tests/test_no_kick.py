@@ -1,4 +1,4 @@
-"""VALID against a dead PTAT cell: a copy of the project without the start-up kick."""
+"""A sensor without its start-up kick never wakes: a copy of the project with the kick taken out."""
 import os
 import re
 import shutil
@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "no_kick.patch"
-DECK = ROOT / "tests" / "cases" / "valid_wakeup.sp"
+DECK = ROOT / "tests" / "cases" / "wakeup.sp"
 
 
 def wake(tmp_path, patch=None):
@@ -34,19 +34,21 @@ def wake(tmp_path, patch=None):
     (tmp_path / "wake.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "wake.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)}, timeout=600)
-    values = dict(re.findall(r"(?m)^(valid_max|valid_end|vptat_end)\s*=\s*(\S+)", done.stdout))
+    values = dict(re.findall(r"(?m)^(idiff_peak|idiff_end|vptat_end)\s*=\s*(\S+)", done.stdout))
     if len(values) != 3:
         pytest.fail(f"ngspice gave no measures (exit {done.returncode}):\n{done.stdout[-2000:]}")
     return {name: float(value) for name, value in values.items()}
 
 
-def test_valid_rises_on_a_live_sensor(tmp_path):
+def test_output_settles_on_a_live_sensor(tmp_path):
     values = wake(tmp_path)
-    assert values["valid_end"] > 3.0
     assert values["vptat_end"] > 0.04
+    assert 2e-6 < values["idiff_end"] < 4e-6
 
 
-def test_valid_stays_low_without_the_kick(tmp_path):
+def test_sensor_stays_dead_without_the_kick(tmp_path):
     values = wake(tmp_path, PATCH)
     assert values["vptat_end"] < 0.005, "the planted patch left the PTAT cell running"
-    assert values["valid_max"] < 0.33
+    # the enable edge and the CTAT side's leakage move the dead output by about 0.3 uA at most,
+    # against the 2.7 uA that a live sensor settles at
+    assert values["idiff_peak"] < 1e-6
