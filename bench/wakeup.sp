@@ -31,6 +31,9 @@ Xdut vdd 0 en t3 t2 t1 t0 outp outn tsense
 * because it lost the operating point of bench loop and bench power at ss_cold.
 .options klu
 
+* Every run steps by at most 10 ns. With the default of one print step (20 ns), the enable edge
+* after 1 us off stopped on PG_P at ss_cold and code 0000 (timestep too small).
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -43,7 +46,7 @@ let iptat = i(vip)
 wrdata wakeup_dc.dat idiff v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat
 alterparam enon=0
 reset
-tran 20n 122u
+tran 20n 122u 0 10n
 let idiff = (v(outp) - v(outn)) / 20e3
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
@@ -53,14 +56,14 @@ wrdata wakeup_tran.dat idiff v(en) v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xd
 * the same two windows at the lowest and the highest trim code, for the npn13G2 VCE alone
 alterparam bit3=0
 reset
-tran 20n 122u
+tran 20n 122u 0 10n
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
 let vce_q8 = v(xdut.c8) - v(xdut.xcore.e8)
 wrdata wakeup_code_0000.dat v(xdut.xcore.e8) v(xdut.tap) v(xdut.vbe) v(xdut.otaout) v(wh) v(xdut.mir) v(wl) kick iptat vce_q8 v(xdut.vb) v(xdut.nb) v(xdut.xstartup.cs) v(xdut.xcore.rtop)
 alterparam bit3=1 bit2=1 bit1=1 bit0=1
 reset
-tran 20n 122u
+tran 20n 122u 0 10n
 let kick = @n.xdut.xstartup.xmk.nsg13_hv_nmos[ids]
 let iptat = i(vip)
 let vce_q8 = v(xdut.c8) - v(xdut.xcore.e8)

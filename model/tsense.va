@@ -55,18 +55,18 @@ module tsense(VDD, VSS, EN, TRIM3, TRIM2, TRIM1, TRIM0, OUTP, OUTN);
     parameter real i_dd_bias = 20e-6 from [0:inf);          // A, bench power's 61 uA at tt less the bridge's 41 uA
 
     // wake-up, bench transient at tt (fit_dead_us, fit_core_us, fit_kick_ua)
-    parameter real t_dead = 0.673e-6 from (0:inf);          // s, EN to the first output current
+    parameter real t_dead = 0.578e-6 from (0:inf);          // s, EN to the first output current
     parameter real t_core = 0.593e-6 from (0:inf);          // s, each of the core's two lags
-    parameter real i_kick = 186.6e-6;                       // A, start-up kick on I_diff, peak i_kick/e at t_dead + t_core
+    parameter real i_kick = 182.8e-6;                       // A, start-up kick on I_diff, peak i_kick/e at t_dead + t_core
     parameter real t_off = 20e-9 from (0:inf);              // s, EN low or supply low to outputs off
     parameter real v_core = 1.1 from (0:inf);               // V, lowest VDD at which the core runs, 1 ms supply ramp at tt
 
     // output below the supply floor, bench transient at tt (fit_floor_*)
     parameter real v_out_floor = 2.609 from (0:inf);        // V, VDD under which the output departs
     parameter real g_out_floor = 23.8e-6 from [0:inf);      // A/V, growth of I_diff below v_out_floor
-    parameter real v_out_knee = 16.8e-3 from (0:inf);       // V, softness of that knee
-    parameter real t_out_build = 0.922e-6 from (0:inf);     // s, lag of the departure while it grows
-    parameter real t_out_recover = 2.65e-6 from (0:inf);    // s, lag of the departure while it shrinks
+    parameter real v_out_knee = 16.9e-3 from (0:inf);       // V, softness of that knee
+    parameter real t_out_build = 0.866e-6 from (0:inf);     // s, lag of the departure while it grows
+    parameter real t_out_recover = 2.58e-6 from (0:inf);    // s, lag of the departure while it shrinks
 
     real temp, vt, dt, leak;
     real en_on, bit3, bit2, bit1, bit0, code;
