@@ -382,3 +382,35 @@ against the pins (bench pulls). But bench vce and bench startup at ss_cold then 
 step too small at the EN node, 0.14 to 0.16 µs into the 1 µs supply ramp, where the narrow pulls
 run through (single-corner runs, core extracted). The pulls stay at 0.15 µm, with 42 nA at ff, -40
 °C, 3.6 V (bench pulls, row pull_current, CI run), and D5 stays open for them.
+
+VALID was taken out of the sensor
+---------------------------------
+
+VALID had to rise only once the output was within 100 nA of its final value, and to fall on a
+supply dip (design-review fault D1). The start-up detector with the two branch-current comparators
+rose 2.4 to 3.0 µs after EN with the output still 28.6 to 33.1 µA away (bench wakeup) and stayed
+high through dips to 2.0 V. The check cell and the timer of the notes above lost the operating
+point, and three attempts at an honest VALID on the timer design left it dishonest. A pin that
+misleads the supervisor must not ship, so VALID is removed from the netlist, the model and the
+datasheet, and its rows stand in signoff/pending as not built, with their last figures.
+
+In tsense_startup the VALID gate (MV1 to MV8) went, and so did what served it alone: the inverter
+of DETC (DCB), and the comparator of a copy of I_P against a third of I_C (MPV, MPS1 to MPS3, its
+inverter and its parking switch). The comparator of a copy of I_C against a third of I_P stays,
+because its DETC opens the pass-gate boost, and the detector, the kick, the boost and the parking
+are unchanged. Without VALID the supervisor waits 20 µs after EN, and after the supply is back in
+its range, before it reads (doc/datasheet.md). A dead sensor is no longer flagged, and
+tests/test_no_kick.py now shows from the PTAT cell and the output that a sensor without its kick
+stays dead.
+
+The wake-up stalled at ss_cold once the VALID comparator was gone
+-----------------------------------------------------------------
+
+With VALID removed, bench wakeup at ss_cold stopped with "timestep too small" on PG_P at 62.0 µs,
+the enable edge after 1 µs off, in the run at code 0000. The same bench on the revision before the
+removal ran through (9.0 µs, single-corner runs, core extracted). Putting the gate loads of the
+removed comparator back on PG_P and NREF_C in a scratch copy did not let it through, so the load
+itself was not the cause, and the edge is one where the solver is simply sensitive. Every run of
+bench wakeup now steps by at most 10 ns instead of the print step of 20 ns. All three codes then
+complete at ss_cold, tt and ff_hot and at the two crossings that were run (ff, 3.6 V, -40 °C and
+ss, 3.0 V, 150 °C), and at tt the wake-up moved from 9.2538 to 9.2525 µs (single-corner runs).

@@ -55,10 +55,12 @@ its layout with the start-up and power-down cells as schematics).
    * - R5
      - A dead or disabled sensor gives I_diff = 0, which reads as 50 °C.
      - misleads the supervisor
-     - VALID output: high only while the start-up detector has let go and each branch current is
-       above a third of the other.
-     - Bench wakeup prints ``valid_delay_us`` and ``valid_off_max_v``; tests/test_valid.py plants
-       tests/faults/no_kick.patch in a copy and shows VALID stays low.
+     - The start-up kick wakes the PTAT cell from any state, and the benches show the sensor live
+       before they print. The VALID output planned for this case was removed with D1, so the
+       supervisor cannot tell a dead sensor from one at 50 °C.
+     - Row startup and row function (every corner, liveness rules); tests/test_no_kick.py plants
+       tests/faults/no_kick.patch in a copy and shows that the PTAT cell and the output then stay
+       dead after EN.
    * - R6
      - An open EN or TRIM pin crowbars an inverter; a mid-level TRIM bit moves the null.
      - costs margin
@@ -110,14 +112,16 @@ its layout with the start-up and power-down cells as schematics).
        on a 1 µs supply ramp with the output 14 µA off, and stayed high through supply dips to
        2.5 V and 2.7 V after which the output was 5 to 18 µA off.
      - misleads the supervisor
-     - Not fixed: VALID is still the start-up detector with the two branch-current comparators, and
-       the datasheet tells the user to wait the wake-up time after VALID and after a dip. A VALID
-       cell with a tap window, a supply floor, a slope check and a delay met the rows in transient
-       but left the DC benches without an operating point, also with resistor loads
-       (doc/design_notes.rst).
-     - Own rows valid_wake, valid_fast_ramp, valid_slow_ramp, valid_shallow_dip and valid_deep_dip
-       (at most 100 nA from the final output while VALID is high, every corner), unmet at 0.70 to
-       63 µA (single-corner runs) and listed in signoff/pending; row valid_delay met at 2.4 to 3.0 µs (CI run).
+     - VALID removed. The start-up detector with the two branch-current comparators stayed
+       dishonest, a VALID cell with a tap window, a supply floor, a slope check and a delay left the
+       DC benches without an operating point, and three attempts at an honest VALID on the timer
+       design left it dishonest (doc/design_notes.rst). The pin is out of the netlist, the model and
+       the datasheet, which tells the user to wait 20 µs after EN and after the supply is back in
+       its range.
+     - Not built: rows valid_wake, valid_delay, valid_fast_ramp, valid_slow_ramp, valid_shallow_dip,
+       valid_deep_dip and ramp_valid_off stand in signoff/pending with their last figures (0.70 to
+       63 µA from the final output while VALID was high, single-corner runs). Rows wakeup and
+       function (within 100 nA of the settled output in at most 20 µs) give the wait.
    * - D2
      - On a 1 µs supply ramp with EN high the pass-gate capacitor to VSS held the gate low while PG_C
        rose, so the pass PMOS turned fully on and RTOP (the leakage-matching npn's VCE) reached

@@ -2,11 +2,11 @@ Verilog-A model
 ===============
 
 model/tsense.va is the whole sensor as one module with the sensor's pins (VDD, VSS, EN, TRIM3 to
-TRIM0, OUTP, OUTN, VALID). OpenVAF compiles it (``make model``) to build/model/tsense.osdi, which
+TRIM0, OUTP, OUTN). OpenVAF compiles it (``make model``) to build/model/tsense.osdi, which
 signoff/tsense.toml loads through ``[spice] osdi``. In ngspice it is an N instance with a .model
 card that names the module::
 
-    Ndut vdd 0 en t3 t2 t1 t0 outp outn valid tsense_model
+    Ndut vdd 0 en t3 t2 t1 t0 outp outn tsense_model
     .model tsense_model tsense r_ptat=28092.8 ...
 
 The module's defaults are the fit at tt. Bench model fits the parameters again at every corner
@@ -43,12 +43,12 @@ EN and the TRIM pins switch at VDD/2 through smooth steps, and their weak pulls 
 pulls in the CI run) hold EN low and an open TRIM at 1000. The EN Schmitt trigger's hysteresis and
 every mismatch are not modelled.
 
-Wake-up, supply floor and VALID
--------------------------------
+Wake-up and supply floor
+------------------------
 
-The model draws the wake-up, the output below the supply range and VALID with six internal nodes
-that carry ddt only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets
-them wrong. Each is a state from 0 to 1 (or a voltage, for the two timers and the floor):
+The model draws the wake-up and the output below the supply range with four internal nodes that
+carry ddt only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets
+them wrong. Each is a state from 0 to 1 (or a voltage, for the dead-time timer and the floor):
 
 .. code-block:: text
 
@@ -61,35 +61,25 @@ them wrong. Each is a state from 0 to 1 (or a voltage, for the two timers and th
    depth       = v_out_knee ln(1 + exp((v_out_floor - VDD) / v_out_knee))
    sag         follows depth with t_out_build while it grows and t_out_recover while it shrinks
    departure   = g_out_floor sag core, added to I_diff
-   supply      met once VDD > v_valid_rise, lost once VDD < v_valid_fall
-   ready       = EN high and core > 0.5 and supply met
-   timer       charges towards 4 while ready, passes 1 after t_valid, empties within t_valid_fall
-   VALID       = VDD when timer > 1, else 0, through r_valid
 
 After EN rises, nothing moves for t_dead. The core's currents then rise through two equal lags,
 and the start-up kick is the difference of the two lags, x e^-x with x = (t - t_dead) / t_core,
 which peaks at i_kick/e one t_core after the dead time and is gone at rest. This is the overshoot
-of the transistors (+64 µA on I_diff at 2.3 µs at tt), which a first-order lag does not have.
+of the transistors (+64 µA on I_diff at 2.2 µs at tt), which a first-order lag does not have.
 The transistors' kick falls faster than x e^-x from 3.5 µs on and then undershoots the final
 value by about 0.8 µA near 5.7 µs, returning over the next 8 µs. The model draws neither, which
-is its largest departure on the wake-up (3.6 µA at 5.0 µs at tt). VALID rises t_dead + 1.68 t_core + t_valid after EN, once the core is past
-half way and the timer has run, and falls within t_valid_fall of any of the three conditions
-failing. The timer and the dead time charge and discharge through separate terms, so a condition
-that is only partly met (a smooth step near its edge) gives them no head start.
+is its largest departure after the kick's rising edge (4.6 µA at 4.8 µs at tt, read from the
+records of the run below). The dead time charges and
+discharges through separate terms, so a condition that is only partly met (a smooth step near its
+edge) gives it no head start.
 
 Below v_out_floor the transistors' I_diff rises by about 24 µA/V at tt, to +11.7 µA at 2.0 V, and
-it does so with a lag: it builds with about 0.9 µs and recovers with about 2.7 µs once the supply
+it does so with a lag: it builds with about 0.9 µs and recovers with about 2.6 µs once the supply
 is back. The model draws this with the sag state. Below about 1.7 V the transistors' output folds
 back, and below 1.1 V (v_core) the core stops. The model keeps the shift growing down to v_core, so
 it is not meant below about 1.8 V.
 
-The three conditions of VALID are those of the rebuilt start-up cell: the core running (the
-start-up let go), EN high, and VDD above a floor with hysteresis. Today's circuit has no supply
-floor of its own. Its VALID is the start-up detector, which lets go at about 1.97 V on a rising
-supply and falls at about 1.95 V on a falling one at tt, and that is what the defaults hold. Once
-the rebuilt cell is in, v_valid_rise and v_valid_fall come from bench floor (near 2.85 V) and
-t_valid from bench wakeup (valid_delay_us, 10 to 15 µs), and the model then follows the circuit
-with new values and the same equations.
+The sensor has no VALID output (doc/datasheet.md), and neither has the model.
 
 Parameters
 ----------
@@ -149,7 +139,7 @@ extracted core).
      - 20e-6
      - not fitted: bench power's 61 µA at tt less the bridge's outputs
 
-The wake-up, floor and VALID parameters are not fitted by bench model, so each corner's card keeps
+The wake-up and floor parameters are not fitted by bench model, so each corner's card keeps
 the tt values below. Bench transient (``make model-transient``, see below)
 fits the same quantities to the transistor run at every corner and prints them as fit_* figures,
 and the defaults are its tt figures. Views are transistors with the core extracted and the
@@ -161,44 +151,29 @@ start-up and power-down cells as schematics.
    * - parameter
      - unit
      - tt
-     - from today
-     - from, once VALID is rebuilt
+     - from
    * - t_dead, t_core, i_kick
      - s, s, A
-     - 0.673e-6, 0.593e-6, 186.6e-6
+     - 0.578e-6, 0.593e-6, 182.8e-6
      - bench transient, fit_dead_us, fit_core_us, fit_kick_ua (meas.wake)
-     - the same
    * - v_core
      - V
      - 1.1
-     - bench valid_slow_ramp, where I_diff leaves zero on the 1 ms ramp
-     - the same
+     - the 1 ms supply ramp with EN high at tt, where I_diff leaves zero (bench valid_slow_ramp,
+       before the VALID benches were removed)
    * - v_out_floor, g_out_floor, v_out_knee
      - V, A/V, V
-     - 2.609, 23.8e-6, 16.8e-3
+     - 2.609, 23.8e-6, 16.9e-3
      - bench transient, fit_floor_v, fit_floor_slope_ua_per_v, fit_floor_knee_mv on the slow ramp
        down (meas.floor)
-     - the same
    * - t_out_build, t_out_recover
      - s, s
-     - 0.922e-6, 2.65e-6
+     - 0.866e-6, 2.58e-6
      - bench transient, fit_floor_build_us, fit_floor_recover_us on the dip
-     - the same
-   * - v_valid_rise, v_valid_fall
-     - V, V
-     - 1.967, 1.953
-     - bench transient, circuit_valid_rise_v and circuit_valid_fall_v (the start-up detector)
-     - bench floor, the floor on the rising and falling supply
-   * - t_valid
+   * - t_off
      - s
-     - 0.867e-6
-     - set so that model_delay_us equals circuit_delay_us of bench transient (2.50 µs)
-     - bench wakeup, valid_delay_us less t_dead and 1.68 t_core
-   * - t_valid_fall, t_off
-     - s, s
-     - 20e-9, 20e-9
-     - not fitted: VALID and the output follow EN falling within tens of ns (bench wakeup)
-     - t_valid_fall from bench floor (about 1 µs)
+     - 20e-9
+     - not fitted: the output follows EN falling within tens of ns (bench wakeup)
 
 Block runs
 ----------
@@ -239,7 +214,7 @@ with 118 nA/°C the datasheet's nominal slope. The last step of bench model runs
 spice/tsense.spice (extracted core, start-up and power-down schematics) and the compiled model on
 the same bench as tempco: EN high through 1 kΩ, TRIM pins open, each output into 10 kΩ to 1.2 V in
 parallel with 10 pF, -40 to 150 °C in 5 °C steps. The transistor run must pass tempco's liveness
-rules and both must hold VALID high. error_c is the largest difference of the two readings, and
+rules. error_c is the largest difference of the two readings, and
 the model_agree row holds it to 0.5 °C at tt.
 
 .. list-table::
@@ -287,10 +262,10 @@ Bench transient (bench/model_transient.py, in records/tsense_records.toml so tha
 it) fits the corner's card as bench model does and then runs one deck on the transistor circuit and
 on the model: EN rising after a long off time, the supply from the corner's level to 2.0 V for
 5 µs with 1 µs edges from 50 µs, and a slow ramp down to 1.8 V and back (0.5 ms each way). Both
-runs are read alike, with VALID high above 0.8 V once VDD is past 1.5 V. The differences of I_diff
-are taken only while both VALIDs are high, on the wake-up (EN to the dip), in the dip (its start to
-the ramp) and on the ramp. ``make model-transient`` runs it at three corners (about 20 minutes) and
-tools/model_transient.py prints the table again from the runs.
+runs are read alike. The largest difference of I_diff is taken over the whole of each part: the
+wake-up (EN to the dip), the dip (its start to the ramp) and the ramp. ``make model-transient``
+runs it at three corners (about 20 minutes) and tools/model_transient.py prints the table again
+from the runs.
 
 .. list-table::
    :header-rows: 1
@@ -299,62 +274,42 @@ tools/model_transient.py prints the table again from the runs.
      - tt
      - ss_cold
      - ff_hot
-   * - VALID delay after EN, transistors / model
-     - 2.50 / 2.50 µs
-     - 3.04 / 2.51 µs
-     - 2.42 / 2.50 µs
-   * - VALID high in the 7.0 µs dip, transistors / model
-     - 7.0 / 7.0 µs
-     - 3.6 / 7.0 µs
-     - 7.0 / 7.0 µs
-   * - VALID low after the dip, transistors / model
-     - 0 / 0 µs
-     - 0 / 0 µs
-     - 0 / 0 µs
-   * - VDD where VALID falls and rises on the ramp, transistors
-     - 1.953, 1.967 V
-     - 2.031, 2.046 V
-     - 1.935, 1.944 V
-   * - same, model
-     - 1.955, 1.968 V
-     - 1.955, 1.967 V
-     - 1.955, 1.968 V
    * - largest I_diff difference, wake-up
-     - 3.64 µA at 5.0 µs
-     - 10.8 µA at 4.8 µs
-     - 11.1 µA at 4.6 µs
+     - 6.94 µA at 1.6 µs
+     - 11.3 µA at 4.0 µs
+     - 26.9 µA at 1.9 µs
    * - same, dip
-     - 2.04 µA at 57.1 µs
-     - 5.69 µA at 56.6 µs
-     - 9.96 µA at 53.8 µs
+     - 2.05 µA at 57.1 µs
+     - 5.78 µA at 56.5 µs
+     - 9.99 µA at 53.6 µs
    * - same, slow ramp
-     - 0.40 µA at 483 µs
+     - 1.92 µA at 610 µs
      - 5.43 µA at 442 µs
-     - 10.3 µA at 567 µs
+     - 15.2 µA at 610 µs
    * - fit of the transistors: t_dead, t_core, i_kick
-     - 0.673 µs, 0.593 µs, 186.6 µA
-     - 0.621 µs, 0.762 µs, 166.1 µA
-     - 0.838 µs, 0.536 µs, 157.9 µA
+     - 0.578 µs, 0.593 µs, 182.8 µA
+     - 0.517 µs, 0.765 µs, 163.2 µA
+     - 0.723 µs, 0.531 µs, 150.9 µA
    * - fit of the transistors: v_out_floor, g_out_floor, v_out_knee
-     - 2.609 V, 23.8 µA/V, 16.8 mV
+     - 2.609 V, 23.8 µA/V, 16.9 mV
      - 2.757 V, 25.9 µA/V, 4.5 mV
-     - 2.421 V, 11.2 µA/V, 13.8 mV
+     - 2.418 V, 11.4 µA/V, 14.6 mV
    * - fit of the transistors: t_out_build, t_out_recover
-     - 0.92 µs, 2.65 µs
-     - 0.96 µs, 2.08 µs
-     - 1.41 µs, 5.74 µs
+     - 0.87 µs, 2.58 µs
+     - 0.88 µs, 2.02 µs
+     - 1.39 µs, 5.57 µs
 
-Every figure is from ``make model-transient`` on this revision: the compiled model with the
-corner's card against the transistors with the core extracted and the start-up and power-down cells
-as schematics. At tt, where the defaults come from, the model's VALID follows the transistors'
-within 2 ns in delay and 2 mV in its supply levels. Its largest departures of I_diff are the
-transistors' undershoot after the kick (3.6 µA at 5.0 µs), which the model does not draw, and the
-first microsecond of the recovery after the dip (2.0 µA). The fit residuals are 6.8 µA on the
-kick's fast rising edge and 2.1 µA on the dip.
+Every figure is from single-corner runs of bench transient (``signoff sim
+records/tsense_records.toml transient``) on this revision: the compiled model with the corner's
+card against the transistors with the core extracted and the start-up and power-down cells as
+schematics. At tt, where the defaults come from, the largest departures of I_diff are the kick's
+fast rising edge (6.9 µA at 1.6 µs), the transistors' undershoot after the kick, which the model
+does not draw, and the first microsecond of the recovery after the dip (2.1 µA). On the slow ramp
+the largest difference sits at its bottom, 1.8 V, where the transistors' output has begun to fold
+back. Above 1.9 V the two stay within 0.71 µA (read from the same records). The fit residuals are
+7.3 µA on the kick's rising edge and 2.1 µA on the dip.
 
-The model does not follow the corners in time, because its wake-up, floor and VALID parameters
-are the tt values at every corner. At ss_cold the transistors' VALID comes 0.5 µs later and falls
-at 2.03 V on a falling supply (the model at 1.95 V), so it is low for 3.4 µs inside the 2.0 V dip
-while the model's stays high. At ff_hot the floor sits 0.19 V lower with half the growth, so the model's I_diff is up to
-10 µA off below 2.6 V. The fitted figures per corner are in the table, and a card for another
-corner must take them from there.
+The model does not follow the corners in time, because its wake-up and floor parameters are the
+tt values at every corner. At ff_hot the floor sits 0.19 V lower with half the growth, so the
+model's I_diff is up to 10 µA off in the dip and 15 µA at the bottom of the ramp. The fitted
+figures per corner are in the table, and a card for another corner must take them from there.

@@ -4,7 +4,8 @@ tsense is an on-die temperature sensor IP for an automotive smart-power chip on 
 at transistor level on sg13_hv devices. It subtracts a CTAT current from a PTAT current, nulled near
 50 °C, and multiplies the difference by ten, so its differential output current is zero at about
 50 °C and changes by about 118 nA/°C from -40 to 150 °C. It runs from one 3.0 to 3.6 V supply, wakes
-within 12 µs of EN (core extracted), and draws under 20 nA when off, even at 150 °C. The datasheet is
+within 12 µs of EN (core extracted), and draws under 20 nA when off, even at 150 °C. It has no VALID
+output, so the supervisor reads it 20 µs after EN or after the supply returns. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
@@ -12,7 +13,7 @@ within 12 µs of EN (core extracted), and draws under 20 nA when off, even at 15
 ```
            EN ──► tsense_pd: Schmitt buffer, weak pulls, parking switches ──► ENI, ENB, parked nets
                                                                                    │
- tsense_startup: npn sense of Q1, kick on PG_P, VALID ◄──────────── DET ──────────┤
+ tsense_startup: npn sense of Q1, kick on PG_P, boost ◄──────────── DET ──────────┤
         │ kick                                                                     │
         ▼                                                                          │
  tsense_ptat: Q1 (25 npn13G2) : Q8 (200) over R_PTAT, cascoded PMOS mirror ── PG_P ┼──────────┐
@@ -55,17 +56,16 @@ bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 | off current, stretch | ≤ 1 µA at 150 °C | 0.041 to 0.072 µA, mostly the pulls' bias (single-corner runs) | core extracted |
 | null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.06 °C | core extracted |
 | weak pull current (own row) | ≤ 50 nA, every corner, -40 to 150 °C | 34.3 nA worst (ff_hot corner at -40 °C, single-corner runs) | core extracted |
-| EN and TRIM open on 1 µs and 10 µs supply ramps (own rows) | VALID ≤ 0.8 V and abs(I_diff) ≤ 100 nA once VDD passes 1.5 V, supply current ≤ 1 µA from 5 µs after the ramp, open TRIM pins within 10 % of their rest rails, every corner | VALID 40 µV, I_diff 10.6 nA, 0.112 µA, 6.3 % worst (single-corner runs) | core extracted |
-| VALID delay after EN (own row) | ≤ 20 µs, every corner | 2.4 to 3.0 µs | core extracted |
-| output error while VALID is high (own rows, pending) | ≤ 100 nA, every corner | not met: 0.70 to 63 µA | core extracted |
+| EN and TRIM open on 1 µs and 10 µs supply ramps (own rows) | abs(I_diff) ≤ 100 nA once VDD passes 1.5 V, supply current ≤ 1 µA from 5 µs after the ramp, open TRIM pins within 10 % of their rest rails, every corner | I_diff 10.6 nA, 0.112 µA, 6.3 % worst (single-corner runs) | core extracted |
+| VALID delay and output error while VALID is high (own rows, pending) | ≤ 20 µs and ≤ 100 nA, every corner | not built: the pin is removed | |
 | trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | core extracted |
 | crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.8 to 131.2 nA/°C, 47.2 to 53.6 °C, 0.57 °C, 60.7° | core extracted |
 | model agreement (Verilog-A model against the transistors) | ≤ 0.5 °C at tt | 0.060 °C (0.052 at ss_cold, 0.050 at ff_hot, single-corner runs) | model against core extracted |
 
 The drawn core passes the kit's DRC and matches its schematic in LVS (signoff/tsense_core.toml,
-doc/layout.rst). signoff/pending lists what is not met or not built: VALID's own rows (the largest
-output error while VALID is high on the wake-up, the supply ramps and the dips, design-review fault
-D1) and the hv MOS longer than the kit's PCell form allows. Four faults are planted and caught: the
+doc/layout.rst). signoff/pending lists what is not met or not built: VALID's own rows, not built since
+the pin was removed (design-review fault D1, doc/design_notes.rst), and the hv MOS longer than the
+kit's PCell form allows. Four faults are planted and caught: the
 bridge's PTAT side fed from PG_C and its CTAT side from PG_P (model_agree, since the model fitted
 from block runs keeps its sign), the OTA's inputs swapped (ctat_pm), TRIM[0] and TRIM[2] exchanged
 in the tap tree (trim_step_low), each drawn in the schematic and the layout alike, and one outer Q8

@@ -39,12 +39,13 @@ from 125 to 150 °C, where this leakage matters, are extrapolated.
 | EN | input, Schmitt | VDD logic | high: on. Low or open: off, all bias nets parked. A 1.2 V high does not enable the sensor. Held low by a pull-down of at most 42 nA (bench pulls) |
 | TRIM[3:0] | input, static | VDD logic | selects the R_CTAT tap. Open pins read 1000, the untrimmed default. A higher code lowers the null by about 1.3 °C a step |
 | OUTP, OUTN | current outputs | 1.0 to 1.4 V | each into 10 kΩ to 1.2 V in parallel with 10 pF; high impedance when off |
-| VALID | output | VDD logic | high once the start-up has let go and each branch current is above a third of the other; low when off or dead |
 
-I_diff counts only while VALID is high. A dead or disabled sensor also gives I_diff = 0, which
-would read as the null temperature. The benches count VALID as high wherever a 3.3 V CMOS receiver
-could read it so: above 0.8 V, its highest input low level, once VDD is above 1.5 V. The dip rows
-are judged from the start of the first dip, so that the power-up before it does not count.
+The sensor has no VALID output. The VALID pin of the plan rose while the output was still up to
+63 µA from its final value and stayed high through supply dips (design-review fault D1), and the
+circuits tried in its place never gave an honest one (doc/design_notes.rst). A pin that misleads
+the supervisor is worse than none, so it was removed. The supervisor times its readings instead,
+as given below. Note that a dead or disabled sensor gives I_diff = 0, which reads as the null
+temperature.
 
 ## Reading it
 
@@ -59,11 +60,21 @@ the range at ss_cold and ff_hot (records on the model, doc/records.rst).
 A user who needs better should read with each part's own slope, taken at a second test
 temperature: the records then give 0.5 °C at tt, 1.1 °C at ss_cold and 0.4 °C at ff_hot.
 
-After EN rises, wait for VALID and then for the wake-up time before reading the outputs. VALID
-rises 2.4 to 3.0 µs after EN, while the output is still 28.6 to 33.1 µA from its final value (bench
-wakeup), and while the start-up kick runs the outputs swing far beyond their range
-(I_diff up to about 60 µA at ss_cold, as the wake-up curve shows). VALID does not fall on a supply
-dip, so a reading taken after a dip below 3.0 V must wait the wake-up time again.
+After EN rises, wait 20 µs before reading the outputs. Bench wakeup, with EN rising after a long
+off time and after 1 µs off, finds the output within 100 nA of its settled value after 9.7 µs at
+ss_cold, 9.3 µs at tt and 10.7 µs at ff_hot (single-corner `signoff sim` runs, core extracted).
+At the crossings of the ranges it takes 8.1 µs at ff, 3.6 V, -40 °C and 11.4 µs at ss, 3.0 V,
+150 °C, the slowest of the six before VALID was removed (single-corner runs, doc/crossings.rst).
+While the start-up kick runs, the outputs swing far beyond their range (I_diff up to about 60 µA
+at ss_cold, as the wake-up curve shows).
+
+The same wait applies after the supply settles. Once VDD has been below 3.0 V, on a ramp from 0 V
+or in a dip, wait 20 µs from the moment VDD is back inside 3.0 to 3.6 V. No bench judges the
+output after a supply event, so this wait is the wake-up time of bench wakeup. Note that a deep
+dip when hot may need longer. Bench transient fits the output's return after a dip to 2.0 V with
+a lag of 2.6 µs at tt and 5.6 µs at ff_hot (single-corner runs, transistors with the core
+extracted, doc/model.rst), and the ff_hot fit then takes about 22 µs to come within 100 nA. A
+supervisor that sees such dips at high temperature should wait 25 µs.
 
 ## Trim
 
@@ -86,8 +97,8 @@ mismatch).
 
 ## Characteristics
 
-All figures are from the signoff run, core extracted. The two rows of output error while VALID is
-high are from single-corner runs of the same benches (`signoff sim`) on this revision.
+All figures are from the signoff run, core extracted, except the two rows of bench wakeup, which
+are from single-corner runs (`signoff sim`) made after VALID was removed.
 
 | parameter | condition | ss_cold | tt | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
@@ -96,10 +107,7 @@ high are from single-corner runs of the same benches (`signoff sim`) on this rev
 | deviation from line | -40 to 150 °C | 0.57 | 0.46 | 0.37 °C | ≤ 3 | bench tempco |
 | CTAT loop phase margin | codes 0000, 1000, 1111, -40 to 150 °C | 61.6 | 61.2 | 60.9° | ≥ 55 | bench loop |
 | CTAT loop gain at DC, least | same | 49.9 | 51.6 | 49.9 dB | ≥ 40 | bench loop |
-| wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 9.0 | 9.6 | 11.1 µs | ≤ 20 at ss_cold | bench wakeup |
-| VALID delay after EN | EN after a long off time and after 1 µs off | 3.0 | 2.5 | 2.4 µs | ≤ 20 | bench wakeup |
-| output error while VALID is high | wake-up; 1 µs ramp; 1 ms ramp | 28.6; 63.1; 18.5 | 33.1; 62.3; 15.2 | 29.0; 46.8; 5.5 µA | ≤ 0.1, not met | benches wakeup, valid_fast_ramp, valid_slow_ramp |
-| output error while VALID is high, from the first dip on | dips to 2.7 V; to 2.0 V | 0.93; 19.1 | 0.70; 14.9 | 0.84; 8.9 µA | ≤ 0.1, not met | benches valid_shallow_dip, valid_deep_dip |
+| wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 9.7 | 9.3 | 10.7 µs | ≤ 20 at ss_cold | bench wakeup |
 | weak pull current | pin held opposite its rest level, -40 to 150 °C | 21 | 30 | 42 nA | ≤ 50 | bench pulls |
 | supply shift | 3.0 to 3.6 V | | 0.31 °C | | ≤ 1.5 at tt | bench supply |
 | supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.64 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
@@ -109,7 +117,7 @@ high are from single-corner runs of the same benches (`signoff sim`) on this rev
 | null spread | 40 mismatch samples, tt | | sigma 2.06 °C | | ≤ 2.667 (stretch) | bench null |
 | PTAT current after supply ramp | 1 µs and 1 ms ramps, EN late | 1.35 | 1.92 | 3.18 µA | ≥ 1 | bench startup |
 | largest npn13G2 VCE | enabled, -40 to 150 °C | 0.77 | 0.76 | 0.76 V | ≤ 1.5 | bench tempco |
-| largest npn13G2 VCE | off, waking and settled | 1.10 | 1.05 | 1.12 V | ≤ 1.5 | bench wakeup |
+| largest npn13G2 VCE | off, waking and settled | 1.09 | 1.02 | 1.11 V | ≤ 1.5 | bench wakeup |
 | largest npn13G2 VCE | EN high, 1 µs and 1 ms supply ramps, dip to 1.2 V | 1.19 | 1.05 | 1.21 V | ≤ 1.5 | bench vce |
 | OTA window margin, low / high | -40 to 150 °C, bench loop | 0.19 / 0.98 | 0.57 / 0.62 | 0.93 / 0.27 V | 0.2 V aimed | bench loop |
 | bridge VDS - VDSAT, smallest | -40 to 150 °C | 0.122 | 0.125 | 0.128 V | 0.1 V aimed | bench tempco |
@@ -129,8 +137,8 @@ model/tsense.va is a Verilog-A model of the whole sensor with the same pins, com
 (the PTAT cell's current, the CTAT diode's VBE, R_CTAT at every code, the bridge's gains and output
 conductance), never from the whole circuit's transfer. Over -40 to 150 °C its reading agrees with
 the transistors within 0.060 °C at tt, 0.052 °C at ss_cold and 0.050 °C at ff_hot (bench model).
-It also draws the wake-up with the start-up kick, the output's shift below the supply range and
-VALID with its three conditions and timer, with tt values from bench transient, which compares it
+It also draws the wake-up with the start-up kick and the output's shift below the supply range,
+with tt values from bench transient, which compares it
 with the transistors in time (doc/model.rst). The EN hysteresis and mismatch are not modelled.
 doc/model.rst gives the equations, the parameter table and where the model departs from the
 transistors.
@@ -139,7 +147,7 @@ transistors.
 
 ![transfer at three corners and its error from each corner's line](tsense_transfer.png)
 
-![wake-up at ss_cold with VALID](tsense_wakeup.png)
+![wake-up at ss_cold](tsense_wakeup.png)
 
 ![CTAT loop gain and phase](tsense_loop.png)
 
@@ -160,9 +168,9 @@ schematic in LVS (signoff/tsense_core.toml); its area is 0.118 mm².
 
 ## Not covered
 
-VALID does not yet wait for the output to settle, nor fall on a supply dip (design-review fault
-D1; its rows stand in signoff/pending), and the power-down cell's weak pulls are narrower than the
-kit's least hv width (D5). doc/design_notes.rst records the circuits tried for both. The
+The sensor has no VALID output (design-review fault D1; its rows stand in signoff/pending as not
+built), and the power-down cell's weak pulls are narrower than the kit's least hv width (D5).
+doc/design_notes.rst records the circuits tried for both. The
 start-up and power-down cells are simulated as schematics. The kit models npn13G2 up to 125 °C, so
 everything from 125 to 150 °C is extrapolated. Noise, the effect of the power stages' heat
 gradient and ageing are not simulated. The list of open items is signoff/pending.
