@@ -57,10 +57,12 @@ its layout with the start-up and power-down cells as schematics).
    * - R5
      - A dead or disabled sensor gives I_diff = 0, which reads as 50 °C.
      - misleads the supervisor
-     - VALID output: high only while the start-up detector has let go and each branch current is
-       above a third of the other.
-     - Bench wakeup prints ``valid_delay_us`` and ``valid_off_max_v``; tests/test_valid.py plants
-       tests/faults/no_kick.patch in a copy and shows VALID stays low.
+     - The start-up kick wakes the PTAT cell from any state, and the benches show the sensor live
+       before they print. The VALID output planned for this case was removed with D1, so the
+       supervisor cannot tell a dead sensor from one at 50 °C.
+     - Row startup and row function (every corner, liveness rules); tests/test_no_kick.py plants
+       tests/faults/no_kick.patch in a copy and shows that the PTAT cell and the output then stay
+       dead after EN.
    * - R6
      - An open EN or TRIM pin crowbars an inverter; a mid-level TRIM bit moves the null.
      - costs margin
@@ -112,14 +114,16 @@ its layout with the start-up and power-down cells as schematics).
        on a 1 µs supply ramp with the output 14 µA off, and stayed high through supply dips to
        2.5 V and 2.7 V after which the output was 5 to 18 µA off.
      - misleads the supervisor
-     - Not fixed: VALID is still the start-up detector with the two branch-current comparators, and
-       the datasheet tells the user to wait the wake-up time after VALID and after a dip. A VALID
-       cell with a tap window, a supply floor, a slope check and a delay met the rows in transient
-       but left the DC benches without an operating point, also with resistor loads
-       (doc/design_notes.rst).
-     - Own rows valid_wake, valid_fast_ramp, valid_slow_ramp, valid_shallow_dip and valid_deep_dip
-       (at most 100 nA from the final output while VALID is high, every corner), unmet at 0.70 to
-       63 µA (single-corner runs) and listed in signoff/pending; row valid_delay met at 2.4 to 3.0 µs (CI run).
+     - VALID removed. The start-up detector with the two branch-current comparators stayed
+       dishonest, a VALID cell with a tap window, a supply floor, a slope check and a delay left the
+       DC benches without an operating point, and three attempts at an honest VALID on the timer
+       design left it dishonest (doc/design_notes.rst). The pin is out of the netlist, the model and
+       the datasheet, which tells the user to wait 20 µs after EN and after the supply is back in
+       its range.
+     - Not built: rows valid_wake, valid_delay, valid_fast_ramp, valid_slow_ramp, valid_shallow_dip,
+       valid_deep_dip and ramp_valid_off stand in signoff/pending with their last figures (0.70 to
+       63 µA from the final output while VALID was high, single-corner runs). Rows wakeup and
+       function (within 100 nA of the settled output in at most 20 µs) give the wait.
    * - D2
      - On a 1 µs supply ramp with EN high the pass-gate capacitor to VSS held the gate low while PG_C
        rose, so the pass PMOS turned fully on and RTOP (the leakage-matching npn's VCE) reached
@@ -169,17 +173,17 @@ its layout with the start-up and power-down cells as schematics).
        a pin. Each pin has a 15 × 15 µm cap_cmim to its rest rail that holds it through the ramp,
        before the bias is up.
      - Bench power_ramp (EN and TRIM open on 1 µs and 10 µs supply ramps, EN driven at 50 µs) and
-       its own rows at every corner: VALID at most 40 µV (ramp_valid_off), abs(I_diff) at most
-       10.6 nA (ramp_idiff_off), supply current at most 0.112 µA from 5 µs after the ramp
-       (ramp_idd_off), open TRIM pins within 6.3 % of VDD from their rest rails (ramp_trim_open),
-       single-corner runs at tt, ss_cold and ff_hot.
+       its own rows at every corner: abs(I_diff) at most 10.6 nA (ramp_idiff_off), supply current
+       at most 0.112 µA from 5 µs after the ramp (ramp_idd_off), open TRIM pins within 6.3 % of VDD
+       from their rest rails (ramp_trim_open), single-corner runs at tt, ss_cold and ff_hot. VALID
+       stayed under 40 µV in the same runs, before the pin was removed (D1).
    * - E2
      - The model's VALID was a 2.9 V floor and its wake-up a first-order lag, where the transistors
        overshot to +62 µA and kept VALID high through a dip.
      - misleads chip-level checks
-     - The model draws the wake-up's dead time, two lags and the kick's overshoot, VALID with its
-       conditions and delay, and the output below the supply floor, with parameters fitted from
-       bench transient at tt. doc/model.rst says where it departs from the transistors.
+     - The model draws the wake-up's dead time, two lags and the kick's overshoot, and the output
+       below the supply floor, with parameters fitted from bench transient at tt. It has no VALID,
+       since the circuit has none (D1). doc/model.rst says where it departs from the transistors.
      - Bench transient (``make model-transient``, records/tsense_records.toml): model against
        transistors on the wake-up, a dip to 2.0 V and a slow ramp at three corners (doc/model.rst);
        row model_agree unchanged.
@@ -188,16 +192,36 @@ its layout with the start-up and power-down cells as schematics).
        wake-up after a 1 µs off window, where the rows ran code 1000 at three corners only.
      - costs margin on a binding row
      - The VCE rows run codes 0000, 1000 and 1111, and signoff/tsense_crossings.toml holds both at
-       ff, 3.6 V, -40 °C. The peak is set by the pass-gate boost, whose sink mirrors NREF_P while
-       I_P overshoots to about 20 µA during the kick. Not fixed: the 1.4 V aim is missed
-       (signoff/pending, e3_vce_aim).
+       ff, 3.6 V, -40 °C. The peak is set by the pass-gate boost, which stays on while I_C is under a
+       third of an I_P that overshoots in the kick. With VALID's comparators gone the peak is
+       1.412 V. Not fixed: the 1.4 V aim is missed, and a smaller boost sink that met it stalled
+       other runs (signoff/pending, e3_vce_aim; doc/design_notes.rst).
      - Rows npn_vce_window (bench wakeup) and npn_vce_supply (bench vce) at ff_3v6_m40 and at the
        three corners, codes 0000, 1000 and 1111.
    * - E4
      - Bench valid counted VALID as high at a supply near zero (7.2 µV of VDD, 44 µV of VALID), and
        both dip decks reported the power-up before the dip.
      - misleads, and would fail an honest VALID
-     - VALID counts as high only above 0.8 V once VDD is past 1.5 V (meas/valid.py), and the dip
-       rows are judged from the start of the first dip.
-     - tests/test_meas_valid.py and tests/test_bench_valid.py: VALID floating near 0 V on a rising
-       supply is not high, and a dip record whose power-up error is large reports only the dip.
+     - VALID counted as high only above 0.8 V once VDD was past 1.5 V, and the dip rows were judged
+       from the start of the first dip. The three timer attempts of D1 were judged that way. The
+       measurement, its benches and its tests went out with the pin.
+     - Closed with D1: there is no VALID to judge. The dip start (meas.transient.dip_start) stays
+       for bench transient, with its tests in tests/test_meas_transient.py.
+   * - P4
+     - A VALID timer charged by a core current spreads 2.2 to 3.4 times over the corners, where the
+       window between the slowest settling and 20 µs allows 1.3 to 2.
+     - blocks the VALID rows
+     - Two timers of k R_T C_T were built (doc/design_notes.rst): C_T charged from the switched
+       supply through 0.78 MΩ of rppd against a tap of the same supply, and a current V_REF / R_T
+       mirrored into C_T against a tap of V_REF. Neither kept every DC bench's operating point and
+       the dip rows, so VALID was removed (D1).
+     - Not built: valid_delay stands in signoff/pending with the attempts' delays.
+   * - P5
+     - A VBE-referenced supply floor moves from 3.28 V at -40 °C to 2.02 V at 150 °C.
+     - blocks VALID at ss_cold
+     - The attempts compared a supply divider with a bandgap-like level from the PTAT cell (VBE
+       plus I_P R_X), since (I_P + I_C) R_X falls with I_C below about 2.7 V and read a 2.0 V dip as
+       a good supply. No level floor meets the dip rows at tt: on a 10 µs edge the output is 110 nA
+       off at 3.12 V, above any floor that still lets VALID rise at 3.0 V at ss_cold.
+     - Not built: valid_shallow_dip and valid_deep_dip stand in signoff/pending; the floors printed
+       at -40, 27 and 150 °C are in doc/design_notes.rst.
