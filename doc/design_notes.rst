@@ -286,9 +286,9 @@ schematic still match, and each fault's build remakes the layout. The next CI ru
 An honest VALID stalled the operating point
 -------------------------------------------
 
-VALID is still the start-up detector with the two branch-current comparators, and it fails the
-VALID rows (design-review fault D1, signoff/pending). Two further circuits were built for it in
-tsense_startup and simulated, and neither is in the design.
+VALID was then the start-up detector with the two branch-current comparators, and it failed the
+VALID rows (design-review fault D1). Two further circuits were built for it in tsense_startup and
+simulated, and neither went into the design.
 
 The first added four checks ahead of a delay. A window comparator on TAP and VBE (two PMOS pairs on
 one I_P/4 tail, each half against an I_P/20 sink) reads the CTAT loop as regulating within about 15
@@ -347,11 +347,137 @@ bench wakeup at tt found no operating point. Two other causes were found on the 
 I_C) R_X the floor rose with temperature, because I_P rises faster than I_C falls and the collector
 leakage adds about 9 % at 150 °C, so at ss_cold it passed 3.0 V above about 115 °C; (I_P + 2 I_C)
 keeps it flat. And comparator loads biased straight from PG_P moved the output by 113 nA when VALID
-rose at ff_hot, which the local bias from NREF_P removed. The cell is not in the design, so VALID
-is still the start-up detector with the branch-current comparators and its rows stay in
-signoff/pending. A next attempt has to keep C_T's node resistive in DC (a resistor path to a
+rose at ff_hot, which the local bias from NREF_P removed. The cell did not go into the design. A
+further attempt would have had to keep C_T's node resistive in DC (a resistor path to a
 defined level rather than a current source into an off switch), keep the added load off PG_P and
 PG_C, and run tempco at tt and ss_cold first on every change.
+
+The bandgap timer VALID lost the operating point at -40 °C
+-----------------------------------------------------------
+
+A further timer VALID was built as the architecture draws it and run as a netlist in tsense_startup
+(single-corner runs of the sensor's benches, start-up and power-down cells as netlists, core
+extracted). It did not go into the design. The cell held four parts.
+
+- A reference VX from small copies of the core's currents into R_X on rppd.
+- A floor comparator of a VDD divider (switched off with EN low, a shorted bottom segment for
+  hysteresis) against VX.
+- A timer. A 5T amplifier and an NMOS follower force VX across R_T (two rppd segments, VH at the
+  middle), a PMOS mirror hands a fifth of that current to C_T (cap_cmim), and R_CL (eight rppd
+  segments to VSS) clamps C_T at VH/0.6, so VALID rises after 0.92 R_CL C_T and a switch holds C_T
+  empty while a condition fails.
+- A comparator of C_T against VH, with the gate VALID = NOR(HOLD, not timer, not ENI).
+
+The figures, in the order the cell changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - run
+     - figures
+   * - (I_P + I_C)/2 into 1.1 mm of rppd (VX 0.61 V), resistor-loaded PMOS comparators, VALID gated by ENB
+     - wakeup, tt
+     - settled 9.33 µs, VALID at 12.40 µs, 303 nA while high
+   * - the same
+     - valid_fast_ramp, tt
+     - 3.7 nA
+   * - (I_P + 1.15 I_C)/4 into 2.1 mm of rppd and 28 Nx = 10 npn13G2 leakage replicas on VX, VALID gated by ENI
+     - DC sweep, -40 to 150 °C
+     - VX 0.626 to 0.630 V (tt), 0.628 to 0.632 V (ss_cold), 0.625 to 0.628 V (ff_hot)
+   * - the same
+     - valid_deep_dip, tt
+     - 1321 nA
+   * - I_P/2 through 1.5 mm of rppd over two npn13G2 diodes (VX 1.03 V), 24 replicas, 5T NMOS-input floor comparator, rhigh divider, C_T 85 µm square
+     - DC sweep, -40 to 150 °C
+     - VX 1.020 to 1.035 V (tt), 1.025 to 1.038 V (ss_cold), 1.017 to 1.032 V (ff_hot)
+   * - the same
+     - wakeup, tt
+     - settled 9.50 µs, VALID at 16.72 µs, 5.1 nA while high
+   * - the same
+     - wakeup, ss_3v0_150
+     - settled 11.71 µs, VALID at 23.18 µs, 6.1 nA while high
+   * - the same
+     - valid_shallow_dip, valid_deep_dip, tt
+     - 197 nA, 277 nA
+   * - the same without replicas, rppd divider, C_T 76 µm square
+     - wakeup, ff_hot and ss_3v0_150
+     - stopped at 62.006 µs (time step too small at PG_P)
+   * - the same
+     - tempco, tt; floor, tt
+     - no operating point at -40 °C (gmin and source stepping failed, then a transient operating point)
+   * - the same with a PMOS-input floor comparator fed from PT
+     - wakeup, tt
+     - settled 9.51 µs, VALID at 13.66 µs, 5.0 nA while high
+   * - the same
+     - wakeup, ff_hot
+     - settled 10.89 µs, VALID at 11.59 µs, 68.2 nA while high
+   * - the same
+     - valid_slow_ramp, tt
+     - 38.2 nA, VALID rising at VDD = 2.945 V
+   * - the same
+     - wakeup, ss_cold
+     - settled 9.02 µs, VALID at 18.52 µs, 12.4 nA while high
+   * - the same
+     - wakeup, ss_3v0_150
+     - no operating point (the transient operating point failed too)
+   * - the same
+     - valid_fast_ramp, tt
+     - 2701 nA: VALID high from 0.43 to 0.74 µs, VDD 1.4 to 2.4 V
+   * - the same
+     - tempco, tt
+     - no operating point at -35 °C
+
+Five causes came out of these runs.
+
+1. VALID must fall within a few nanoseconds of EN. The power-down cell parks PG_P and PG_C from ENI,
+   which is fast, and the output moved by 297 nA within 15 ns of EN falling, while a VALID gated by
+   ENB (a slow edge on purpose) fell after 19 ns. A timer VALID needs ENI as a pin of the start-up
+   cell, with an inverter that drives a 4/0.5 µm pull-down on VALID.
+2. (I_P + I_C) R_X is flat only while the CTAT loop regulates. At 2.0 V on the deep dip the OTA
+   output sat at its floor, the tap fell to 0.21 V against a VBE of 0.63 V, and VX fell from 0.63 to
+   0.39 V while the divider stayed at 0.43 V. The floor comparator then read the supply as good, the
+   timer ran through the dip, and VALID rose with 1.3 µA of error. A VBE plus I_P R_X reference
+   (a bandgap whose resistor ratios are the core's) depends only on the PTAT cell, which still runs
+   at 2.0 V, and it stays within ±1 % over temperature at the three corners. Without the matched
+   npn13G2 replicas the copy's collector leakage would add an estimated 4 % at 150 °C (24 units of
+   4.4 nA through R_X).
+3. A PMOS pair of W/L = 1 in strong inversion needs about 250 mV to switch, so the first floor fell at
+   2.27 V instead of 2.9 V. With an NMOS pair of W/L = 4 and a mirror load, VALID fell at 2.87 V on
+   the 10 µs edge (bench valid_deep_dip, tt).
+4. The supply edges of the dip benches move the output before any floor can act. With 10 µs edges the
+   output is 109 nA off at 3.03 V on the deep dip and 113 nA off at 3.12 V on the shallow dip, and
+   the circuit at HEAD shows the same -109 nA at 3.027 V (bench valid_deep_dip, tt). Since the floor
+   plus its hysteresis must stay under 3.0 V, valid_shallow_dip and valid_deep_dip cannot be met at
+   tt by any supply floor. They need the core's response to a slow supply edge reduced.
+5. The operating point. Run alone from the hints at -40 °C the cell converged, but bench tempco (the
+   sweep from -40 °C) and the floor bench's transient at -40 °C did not. Three-point sweeps of the
+   tempco deck at tt (-40, -35 and -30 °C) with one block of the cell taken out at a time placed
+   it in the floor comparator, an NMOS pair with a PMOS mirror. The sweep ran through without it,
+   with the divider kept and FB tied low, and stopped with it even when the divider was made of
+   ideal resistors, when its hysteresis switch was taken out, or when weak resistors held its
+   output and mirror nodes. The reference, the amplifier, the timer and its comparator (a PMOS pair
+   with an NMOS mirror) ran through. A floor comparator drawn like the timer's, a PMOS pair fed from
+   PT, then passed the three-point sweep in a scratch netlist, and the same cell netlisted by
+   xschem from the sheet (the same devices in another order, and the whole sweep) lost it again at
+   -35 °C in bench tempco at tt. Newton's path, not one device, decides, so the cell cannot be trusted at DC. The
+   wake-up after a 1 µs off window stopped at the EN edge at ff_hot and ss_3v0_150. In a shortened
+   deck it ran through once the ENI inverter was taken out, and in another once the replicas were,
+   so that stop is not pinned to one device.
+
+The first cell, whose comparators had resistor loads, kept VALID low through the 1 µs ramp (3.7 nA),
+but the last one let it follow VDD from 1.4 to 2.4 V, while the comparators' tails were still dead
+and their mirror outputs held no level. A VALID gate that is pulled low while its inputs are
+undefined must come with any comparator whose output has no resistor to the failing level.
+
+The timer's delay: VALID rose 23.18 µs after EN at ss_3v0_150 against 16.72 µs at tt with C_T 85 µm
+square, so C_T came down to 76 µm square. VALID then rose at 13.66 µs at tt, 18.52 µs at ss_cold
+and 11.59 µs at ff_hot (bench wakeup), a spread of 1.6 against 1.49 for rppd times MIM, because the
+time until the three conditions hold does not scale with R_CL C_T. At ff_hot that left VALID only
+0.7 µs after the output settled (68.2 nA while high). A
+further attempt would have had to find the operating point at -40 °C with every comparator and the amplifier in
+place, first in bench tempco at tt and from the netlist that xschem writes, before anything else is
+tuned.
 
 The VALID bench counted a floating VALID and judged the power-up
 ----------------------------------------------------------------
@@ -359,9 +485,9 @@ The VALID bench counted a floating VALID and judged the power-up
 Bench valid counted VALID as high wherever it was above half of VDD. On the 1 ms ramp at ff_hot,
 VDD was 7.2 µV and VALID 44 µV at 2 ns, so the row took the whole output error of the power-up (13.3
 µA), and both dip decks reported 62.1 µA at 2.53 µs, the power-up before the dip (design-review
-fault E4). VALID now counts as high only above 0.8 V, the highest input low level of 3.3 V CMOS,
+fault E4). VALID then counted as high only above 0.8 V, the highest input low level of 3.3 V CMOS,
 once VDD is past 1.5 V (meas/valid.py), and the dip rows are judged from the first sample where VDD
-leaves its plateau. The restated figures of today's VALID are 5.5 µA on the 1 ms ramp at ff_hot
+leaves its plateau, until the pin was removed. The restated figures of that VALID were 5.5 µA on the 1 ms ramp at ff_hot
 (at 543.7 µs, VDD = 1.96 V) and 0.70 to 0.93 µA on the shallow dip (single-corner runs of the valid
 benches, core extracted).
 
