@@ -45,7 +45,7 @@ build/model/tsense.osdi: model/tsense.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic -o $@ $<
 
-# The schematics are generated from the device tables in xschem/draw.py.
+# The four core leaves are generated from the device tables in xschem/draw.py.
 schematics:
 	$(PYTHON) xschem/draw.py
 

@@ -27,8 +27,9 @@ output, so the supervisor reads it 20 µs after EN or after the supply returns. 
 
 tsense_ctat is the OTA with tsense_vbe2i, tsense_core is tsense_ptat, tsense_ctat and tsense_bridge
 (the drawn part), and tsense is the core with tsense_startup and tsense_pd. The six leaf cells
-are xschem schematics in xschem/, generated from the device tables in xschem/draw.py; the three upper
-levels are hand-written SPICE in spice/.
+are xschem schematics in xschem/: tsense_startup and tsense_pd are drawn by hand, and the four core
+leaves are generated from the device tables in xschem/draw.py. The three upper levels are
+hand-written SPICE in spice/.
 
 ## Results
 
@@ -96,7 +97,7 @@ wake-up and a supply dip at three corners (about 20 minutes, doc/model.rst).
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics and draw.py, their generator |
+| xschem/ | leaf schematics, and draw.py, the generator of the four core leaves |
 | spice/ | tsense_ctat, tsense_core, tsense |
 | bench/ | ngspice decks and their Python post scripts |
 | meas/ | measurements: fits, settling, loop gain, liveness rules, the model's parameter fit |

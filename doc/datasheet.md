@@ -36,8 +36,8 @@ from 125 to 150 °C, where this leakage matters, are extrapolated.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | the only supply |
-| EN | input, Schmitt | VDD logic | high: on. Low or open: off, all bias nets parked. A 1.2 V high does not enable the sensor. Held low by a pull-down of at most 42 nA (bench pulls) |
-| TRIM[3:0] | input, static | VDD logic | selects the R_CTAT tap. Open pins read 1000, the untrimmed default. A higher code lowers the null by about 1.3 °C a step |
+| EN | input, Schmitt | VDD logic | high: on. Low or open: off, all bias nets parked. A 1.2 V high does not enable the sensor. Held low by a pull-down of at most 34 nA (bench pulls); through a supply ramp a 15 × 15 µm capacitor to VSS holds it low until the pull's bias is up |
+| TRIM[3:0] | input, static | VDD logic | selects the R_CTAT tap. Open pins read 1000, the untrimmed default, also during and 5 µs after a supply ramp (bench power_ramp). A higher code lowers the null by about 1.3 °C a step |
 | OUTP, OUTN | current outputs | 1.0 to 1.4 V | each into 10 kΩ to 1.2 V in parallel with 10 pF; high impedance when off |
 
 The sensor has no VALID output. The VALID pin of the plan rose while the output was still up to
@@ -169,8 +169,9 @@ schematic in LVS (signoff/tsense_core.toml); its area is 0.118 mm².
 ## Not covered
 
 The sensor has no VALID output (design-review fault D1; its rows stand in signoff/pending as not
-built), and the power-down cell's weak pulls are narrower than the kit's least hv width (D5).
-doc/design_notes.rst records the circuits tried for both. The
-start-up and power-down cells are simulated as schematics. The kit models npn13G2 up to 125 °C, so
+built), and doc/design_notes.rst records the circuits tried for it. A dead sensor reads as the
+null temperature, so a supervisor that must detect one needs a check of its own (a second reading
+after a change of trim code moves by about 1.3 °C a step in a live sensor). The start-up and
+power-down cells are simulated as schematics. The kit models npn13G2 up to 125 °C, so
 everything from 125 to 150 °C is extrapolated. Noise, the effect of the power stages' heat
 gradient and ageing are not simulated. The list of open items is signoff/pending.
