@@ -528,6 +528,156 @@ step too small at the EN node, 0.14 to 0.16 µs into the 1 µs supply ramp, wher
 run through (single-corner runs, core extracted). The pulls stay at 0.15 µm, with 42 nA at ff, -40
 °C, 3.6 V (bench pulls, row pull_current, CI run), and D5 stays open for them.
 
+The RC timer VALID missed the dip rows
+--------------------------------------
+
+The second attempt on the timer design built VALID as a timer in tsense_startup, drawn in the
+sheet and run with the extracted core. It did not go into the design, because it misses the dip
+rows, as the end of this note shows, and the sheet went back to the start-up cell without VALID. Three conditions must hold together: the start-up detector
+has let go (DET low), EN is high, and VDD is above a floor. While any of them fails, one of three
+NMOS switches holds the timer capacitor C_T (four 52 µm MIM squares, 16.3 pF) empty. Once all
+hold, C_T charges from VDT, the supply switched off with EN low, through R_T (0.78 MΩ of rppd, as
+in the core), and a comparator lets VALID rise once V(C_T) passes VK = 0.632 VDT, a tap of a
+divider of the same VDT. The delay is R_T C_T ln(1 / (1 − 0.632)) = 12.7 µs at tt, set by a
+resistor and a capacitor only. With all conditions met C_T sits at VDT through R_T, and with any
+condition failed at VSS through a switch, so no node is held by a capacitor alone. The NOR that
+drives VALID also takes the floor's output and ENF, a fast copy of EN low, so VALID falls without
+waiting for C_T.
+
+The floor compares VF, a tap of the same divider, with VX = VBE + I_P R_X: one uncascoded copy of
+I_P (a 4/16 µm unit on PG_P, which replaces the copy that the old branch-current comparator hung
+there) into eleven half segments of R_PTAT and a single npn13G2 unit as a diode, a bandgap-like
+level on matched rppd. The comparator is an NMOS pair on a resistor tail with a PMOS mirror, a
+PMOS stage into an rhigh load and an inverter, so each node has a defined DC path. The old
+comparator of I_C against I_P / 3 stays for the pass-gate boost, and the one of I_P against I_C / 3
+is gone.
+
+Why not (I_P + I_C) R_X. A DC sweep of VDD at tt (scratch run, old start-up cell, core extracted)
+showed I_P holding at 1.916 µA down to 1.6 V while I_C, whose loop runs out of headroom first, fell
+from 2.18 µA at 2.70 V to 0.70 µA at 1.98 V. A level made from I_C falls with the supply, and with
+equal weights it reads as above the floor from about 1.95 to 2.3 V, where the output is µA off and
+a slow ramp stays for more than a timer delay. VX is made from I_P alone and holds to 1.6 V.
+
+Attempts, each run on the schematic start-up and power-down cells with the extracted core:
+
+1. Six full segments of R_X, VALID's NOR on ENB, a PMOS switch across a 15.4 µm divider segment
+   for about 30 mV of hysteresis. The operating point at -40 °C failed without start values for
+   the new nodes (gmin and source stepping, then a transient operating point with C_T's node at
+   1.26 V, scratch op at tt); start values for VX and the diode, or for the comparator's nodes,
+   made it converge. Bench wakeup at tt gave 345 nA of output error while VALID was high, at the
+   EN falling edge: the power-down cell parks PG_P with ENI at once, while ENB comes through its
+   weak inverter, so VALID fell 20 ns after the output had moved. valid_fast_ramp at tt: 2.4 nA.
+2. ENF, a local inverter of ENI (new pin of tsense_startup), into the NOR with a 6/0.5 µm
+   pull-down: VALID is below 0.8 V 2 ns before the output has moved 100 nA (scratch run at tt).
+   Bench wakeup: 3.6 nA and 14.9 µs at tt, 44.3 nA and 12.3 µs at ff_hot (settling 10.8 µs). At
+   ss_cold the first window took 19.6 µs, because VX was 1.022 V and the floor rising 2.93 V, which
+   left the comparator 2.4 % of VX at 3.0 V until the start-up's overshoot had settled; the second
+   EN edge stopped on a time step too small at PG_P.
+3. Eleven half segments (VX 0.98 to 1.0 V, highest at -40 °C, since the collector leakage in I_P
+   lifts it again above 130 °C), floor lowered to about 2.81 to 2.85 V at tt: bench wakeup at
+   ss_cold 18.8 µs in both windows and 3.2 nA; bench floor at tt, falling / rising / lowest VDD at
+   which the output holds within 100 nA: 2.847 / 2.882 / 2.702 V at -40 °C, 2.812 / 2.846 / 2.656
+   V at 27 °C, 2.832 / 2.864 / 2.505 V at 150 °C; bench tempco at tt unchanged from the old cell
+   (117.47 nA/°C, null 50.01 °C). Two failures remained. Bench tempco at ss_cold and bench wakeup
+   at ss, 3.0 V, 150 °C lost the operating point; taking the hysteresis switch out of its loop
+   (FB, the switch, the divider, VF, the comparator and back to FB) made both converge, and so did
+   taking out the comparator or the VX branch. And the dips: on their 10 µs edges the output was
+   110 nA off 3 µs into the edge, at VDD = 3.12 V (valid_shallow_dip at tt, 197 nA while VALID was
+   high) and 101 nA off at 3.04 V (valid_deep_dip at tt, 369 nA). That is the core's own supply
+   rejection on a 60 to 130 mV/µs edge, above any floor that still lets VALID rise at 3.0 V at
+   ss_cold.
+4. No switched hysteresis, so there is no loop through the
+   divider, and a 10 pF lead (CF, 82 µm MIM) across the divider's upper part, so that on a falling
+   supply VF drops faster than VDD / 2.9 and the comparator trips about 0.2 V earlier on a 10 µs
+   edge. At DC the lead is open and VF is a plain tap. Scratch runs at tt: valid_deep_dip 60 nA
+   (VALID falls at 3.08 V), valid_shallow_dip 148 nA (VALID falls at 3.08 V, the output is 110 nA
+   off at 3.12 V), not met; the scratch tempco at ss_cold converged (105.80 nA/°C, 52.08 °C).
+
+5. With the lead, VF rose with VDT at once on the enable edge, so the floor read as met before the
+   timer's comparator had pulled its output up, and VALID pulsed high for 17 ns after each EN
+   rising edge (bench wakeup at tt, no figures printed). The timer comparator's output TO is now
+   parked at VSS, so that ND is high while off, and ND's load resistor is switched off by ENI, so
+   that this costs no current. Bench wakeup at tt then gave settling 9.40 µs, VALID's delay 13.9
+   µs and 4.0 nA of output error while VALID is high.
+
+6. With R_T at 0.73 MΩ, bench wakeup gave VALID's delay as 17.1 µs at ss_cold and 18.0 µs at ss,
+   3.0 V, 150 °C (crossings), but 11.4 µs at ff_hot, where the output settles to 100 nA in 10.8
+   µs, so 102 nA of error while VALID was high there. R_T is now 0.78 MΩ (two 760 µm segments):
+   ff_hot 12.1 µs and 71.8 nA.
+
+7. At ff, 3.6 V, -40 °C (crossings) bench wakeup lost the operating point of its run at trim code
+   0000 with EN low (gmin and source stepping, then a failed transient operating point). While EN
+   is low, VX and the chain of R_X above the unbiased diode were defined by leakage alone. VX is now
+   parked at VSS by an NMOS on ENB (MLX): the same operating point converged at once (scratch op),
+   and the bench ran through with the npn13G2 VCE at 1.465 V and VALID's delay 11.6 µs. Bench
+   supply (0.309 °C), trim (steps 1.19 to 1.32 °C), psrr (1.686 µA/V) and pulls (26.1 nA) at tt
+   found their operating points on this cell.
+
+Figures of the cell now in the schematic, single-corner runs of signoff's benches on the schematic
+start-up and power-down cells with the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - wakeup, settling to 100 nA / VALID's delay / error while high
+     - 9.16 µs / 18.1 µs / 3.3 nA
+     - 9.41 µs / 14.7 µs / 3.6 nA
+     - 10.85 µs / 12.1 µs / 72.1 nA
+   * - valid_fast_ramp, valid_slow_ramp
+     - 1.3 nA, 24.3 nA
+     - 3.5 nA, 47.6 nA
+     - 65.8 nA, 70.9 nA
+   * - valid_shallow_dip, valid_deep_dip
+     - 18.8 nA, 16.5 nA
+     - 148 nA, 60.5 nA
+     - 254 nA, 183 nA
+   * - floor, VALID falling at -40 / 27 / 150 °C
+     - 2.887 / 2.852 / 2.881 V
+     - 2.875 / 2.839 / 2.855 V
+     - 2.868 / 2.830 / 2.835 V
+   * - floor, VALID rising, highest
+     - 2.890 V
+     - 2.879 V
+     - 2.872 V
+   * - floor, lowest VDD holding 100 nA at -40 / 27 / 150 °C
+     - 2.764 / 2.715 / 2.564 V
+     - 2.703 / 2.658 / 2.510 V
+     - 2.669 / 2.627 / 2.501 V
+   * - tempco, slope / null
+     - 105.80 nA/°C / 52.08 °C
+     - 117.47 nA/°C / 50.01 °C
+     - 131.17 nA/°C / 48.82 °C
+   * - loop, phase margin
+     - 61.57°
+     - 61.11°
+     - 60.82°
+   * - startup, least PTAT current
+     - 1.351 µA
+     - 1.916 µA
+     - not run
+
+The wakeup rows are from the cell with attempt 7 in. The tempco, loop and floor runs, the VALID
+ramps and dips and startup were made before attempt 7 (and tempco, loop and startup at tt before
+attempts 5 and 6), which touch only the enable edge, R_T and the state with EN low, and leave the
+enabled operating point as it was. With R_T at 0.78 MΩ and before attempt 7, bench wakeup at ss,
+3.0 V, 150 °C (crossings) stopped with a time step too small at PG_P on the second EN edge, 62.006
+µs, as it had once at ss_cold with six segments of R_X; with attempt 7 it ran through with VALID's
+delay 19.1 µs, settling 11.6 µs and 5.8 nA of error while high. Such a stop is numerical and not
+yet understood, and it may come back with any change of the cell. Bench vce at tt lost the
+operating point of its first transient on the cell before attempt 7; on this cell its first of
+three transients ran through, and the run was stopped unfinished;
+bench null (40 samples), model and power, and startup at ff_hot, have not been run on this cell.
+Bench power_ramp at tt met its four rows on it (VALID 17 µV, 9.4 nA, 0.071 µA, 5.6 %).
+
+The shallow dip is not met by a level floor. Even a lead that made VF follow every fast change of
+VDD in full would trip only once VDD has fallen by VF's margin, 0.17 V at tt and 0.28 V at ff_hot,
+later than the output moves. Meeting it needs a faster CTAT loop against the supply or a check on
+the supply's slope, which this design leaves out on purpose.
+
 VALID was taken out of the sensor
 ---------------------------------
 
