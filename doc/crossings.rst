@@ -76,8 +76,8 @@ the bench's figures, and neither crossing is a row of the configuration:
   the long off time and 10.3 µs after 1 µs off.
 - At ss, 3.0 V, 27 °C with res/cap bcs the EN edge after 1 µs off stopped on a time step too small
   at PG_P (62.006 µs). A scratch copy of the same deck with the step held under 2 ns instead of
-  10 ns ran through: 7.98 µs, largest VCE 0.95 V. That step makes the bench about three times
-  slower, so the bench keeps 10 ns.
+  10 ns ran through: 7.98 µs, largest VCE 0.95 V. Every run of the bench would take that much
+  longer, so the bench keeps 10 ns.
 
 At the two crossings of passives against transistors the loop keeps more than 40 dB of gain, but
 the OTA window margins are 0.057 V (floor, ss with res/cap bcs, -40 °C) and 0.14 V (ceiling, ff
