@@ -36,14 +36,11 @@ def expected_idiff(temp_c, code):
     return 10 * (i_p - i_c)
 
 
-def run(tmp_path, en, trim_lines):
-    card = " ".join(f"{name}={value:g}" for name, value in CARD.items())
+def simulate(tmp_path, card, sources, analysis, saved):
     deck = f"""tsense model test
-VDD vdd 0 3.3
-VEN en 0 {en}
-{trim_lines}
+{sources}
 N1 vdd 0 en t3 t2 t1 t0 outp outn tsense_card
-.model tsense_card tsense {card}
+.model tsense_card tsense {" ".join(f"{name}={value:g}" for name, value in card.items())}
 VLOAD vl 0 1.2
 RLP outp vl 10k
 RLN outn vl 10k
@@ -51,15 +48,19 @@ RLN outn vl 10k
 pre_osdi {OSDI}
 set wr_singlescale
 set wr_vecnames
-dc temp -40 150 95
+{analysis}
 let idiff = (v(outp) - v(outn)) / 20e3
-wrdata out.dat idiff
+wrdata out.dat {saved}
 .endc
 .end
 """
     (tmp_path / "test.sp").write_text(deck, encoding="ascii")
     subprocess.run(["ngspice", "-b", "test.sp"], cwd=tmp_path, check=True, capture_output=True)
     return read_wrdata(tmp_path / "out.dat")
+
+
+def run(tmp_path, en, trim_lines):
+    return simulate(tmp_path, CARD, f"VDD vdd 0 3.3\nVEN en 0 {en}\n{trim_lines}", "dc temp -40 150 95", "idiff")
 
 
 def test_open_trim_pins_read_1000_and_outputs_follow_the_equations(tmp_path):
@@ -87,28 +88,8 @@ TIMING = {"t_dead": 1e-6, "t_core": 1e-6, "i_kick": 100e-6, "v_out_floor": 2.5, 
 
 
 def transient(tmp_path, supply, stop):
-    card = " ".join(f"{name}={value:g}" for name, value in (CARD | TIMING).items())
-    deck = f"""tsense model timing test
-VDD vdd 0 PWL({supply})
-VEN en 0 PWL(0 0 1u 0 1.001u 3.3)
-N1 vdd 0 en t3 t2 t1 t0 outp outn tsense_card
-.model tsense_card tsense {card}
-VLOAD vl 0 1.2
-RLP outp vl 10k
-RLN outn vl 10k
-.control
-pre_osdi {OSDI}
-set wr_singlescale
-set wr_vecnames
-tran 5n {stop}
-let idiff = (v(outp) - v(outn)) / 20e3
-wrdata out.dat v(vdd) idiff
-.endc
-.end
-"""
-    (tmp_path / "test.sp").write_text(deck, encoding="ascii")
-    subprocess.run(["ngspice", "-b", "test.sp"], cwd=tmp_path, check=True, capture_output=True)
-    return read_wrdata(tmp_path / "out.dat")
+    sources = f"VDD vdd 0 PWL({supply})\nVEN en 0 PWL(0 0 1u 0 1.001u 3.3)"
+    return simulate(tmp_path, CARD | TIMING, sources, f"tran 5n {stop}", "v(vdd) idiff")
 
 
 def test_wake_up_kick(tmp_path):
