@@ -63,8 +63,8 @@ temperature: the records then give 0.5 °C at tt, 1.1 °C at ss_cold and 0.4 °C
 After EN rises, wait 20 µs before reading the outputs. Bench wakeup, with EN rising after a long
 off time and after 1 µs off, finds the output within 100 nA of its settled value after 9.7 µs at
 ss_cold, 9.3 µs at tt and 10.7 µs at ff_hot (single-corner `signoff sim` runs, core extracted).
-At the crossings of the ranges it takes 8.1 µs at ff, 3.6 V, -40 °C and 11.4 µs at ss, 3.0 V,
-150 °C, the slowest of the six before VALID was removed (single-corner runs, doc/crossings.rst).
+At the crossings of the ranges it takes 8.0 to 11.4 µs, the slowest at ss, 3.0 V, 150 °C
+(single-corner runs; two of the six runs needed a closer look, doc/crossings.rst).
 While the start-up kick runs, the outputs swing far beyond their range (I_diff up to about 60 µA
 at ss_cold, as the wake-up curve shows).
 
