@@ -4,7 +4,7 @@ tsense is an on-die temperature sensor IP for an automotive smart-power chip on 
 at transistor level on sg13_hv devices. It subtracts a CTAT current from a PTAT current, nulled near
 50 °C, and multiplies the difference by ten, so its differential output current is zero at about
 50 °C and changes by about 118 nA/°C from -40 to 150 °C. It runs from one 3.0 to 3.6 V supply, wakes
-within 12 µs of EN (core extracted), and draws under 20 nA when off, even at 150 °C. It has no VALID
+within 12 µs of EN (core extracted), and draws under 0.1 µA when off, even at 150 °C. It has no VALID
 output, so the supervisor reads it 20 µs after EN or after the supply returns. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
@@ -33,9 +33,10 @@ hand-written SPICE in spice/.
 
 ## Results
 
-Figures are from the CI run of this revision (`.ci/run` on a clean clone). Every bench of the
-sensor (`signoff run signoff/tsense.toml`) simulates the core as drawn, extracted from its layout
-with its capacitance, together with the start-up and power-down cells as schematics ("core
+Figures are from one `signoff run signoff/tsense.toml` of this circuit (revision e4070c7, unchanged
+since in every file the run reads) and one `signoff run signoff/tsense_crossings.toml`, the same
+runs that CI makes. Every bench of the sensor simulates the core as drawn, extracted from its
+layout with its capacitance, together with the start-up and power-down cells as schematics ("core
 extracted" below; signoff's own table calls this "met on the schematic", since those two cells
 have no layout). "worst" is over the three corners: ss_cold (ss, 3.0 V, -40 °C, passives and
 bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
@@ -43,30 +44,31 @@ bipolars wcs), tt (3.3 V, 27 °C) and ff_hot (ff, 3.6 V, 150 °C, bcs).
 | row | limit | result | view |
 |---|---|---|---|
 | slope | 80 to 160 nA/°C, every corner | 105.8 to 131.2 nA/°C | core extracted |
-| core slope (own row, tsense_core.toml) | 80 to 160 nA/°C, every corner | 106.0 to 131.3 nA/°C | extracted core alone |
+| core slope (own row, tsense_core.toml) | 80 to 160 nA/°C, every corner | 106.0 to 131.3 nA/°C (CI run of 4032e6a; the core and this configuration are unchanged since) | extracted core alone |
 | null, untrimmed | 30 to 70 °C, every corner | 48.8 to 52.1 °C | core extracted |
 | linearity | ≤ 3 °C, every corner | 0.57 °C worst | core extracted |
-| CTAT loop phase margin | ≥ 55°, every corner, -40 to 150 °C, 3 codes | 60.9° worst | core extracted |
-| wake-up | ≤ 20 µs at ss_cold | 9.0 µs | core extracted |
-| function, whole circuit live and settled | ≤ 20 µs, every corner | 9.0 to 11.1 µs | core extracted |
+| CTAT loop phase margin | ≥ 55°, every corner, -40 to 150 °C, 3 codes | 60.8° worst | core extracted |
+| wake-up | ≤ 20 µs at ss_cold | 9.7 µs | core extracted |
+| wake-up at every corner and crossing | within 100 nA of the settled output | 9.3 to 10.7 µs at the corners, 8.0 to 11.4 µs at the crossings (doc/crossings.rst) | core extracted |
 | supply shift | ≤ 1.5 °C at tt | 0.31 °C | core extracted |
 | enabled current | ≤ 120 µA at tt, 27 °C | 61 µA | core extracted |
-| npn13G2 VCE, enabled / off and waking / supply ramps and dip (own row) | ≤ 1.5 V | 0.77 / 1.12 / 1.21 V worst | core extracted |
-| supply rejection, VDD to I_diff, 1 kHz to 10 MHz (own row) | ≤ 2 µA/V at tt | 1.64 µA/V | core extracted |
+| npn13G2 VCE, enabled / off and waking / supply ramps and dip (own row) | ≤ 1.5 V | 0.77 / 1.11 / 1.23 V worst; 1.41 and 1.30 V at ff, 3.6 V, -40 °C | core extracted |
+| supply rejection, VDD to I_diff, 1 kHz to 10 MHz (own row) | ≤ 2 µA/V at tt | 1.67 µA/V | core extracted |
 | PTAT start-up after supply ramps | ≥ 1 µA | 1.35 µA worst | core extracted |
-| off current, stretch | ≤ 1 µA at 150 °C | 0.041 to 0.072 µA, mostly the pulls' bias (single-corner runs) | core extracted |
+| off current, stretch | ≤ 1 µA at 150 °C | 0.040 to 0.071 µA, mostly the pulls' bias | core extracted |
 | null spread, stretch | sigma ≤ 2.667 °C, 40 samples | 2.06 °C | core extracted |
-| weak pull current (own row) | ≤ 50 nA, every corner, -40 to 150 °C | 34.3 nA worst (ff_hot corner at -40 °C, single-corner runs) | core extracted |
-| EN and TRIM open on 1 µs and 10 µs supply ramps (own rows) | abs(I_diff) ≤ 100 nA once VDD passes 1.5 V, supply current ≤ 1 µA from 5 µs after the ramp, open TRIM pins within 10 % of their rest rails, every corner | I_diff 10.6 nA, 0.112 µA, 6.3 % worst (single-corner runs) | core extracted |
+| weak pull current (own row) | ≤ 50 nA, every corner, -40 to 150 °C | 34.3 nA worst (ff_hot corner at -40 °C) | core extracted |
+| EN and TRIM open on 1 µs and 10 µs supply ramps (own rows) | abs(I_diff) ≤ 100 nA once VDD passes 1.5 V, supply current ≤ 1 µA from 5 µs after the ramp, open TRIM pins within 10 % of their rest rails, every corner | 9.9 nA, 0.111 µA, 6.3 % worst | core extracted |
 | VALID delay and output error while VALID is high (own rows, pending) | ≤ 20 µs and ≤ 100 nA, every corner | not built: the pin is removed | |
 | trim steps (own row) | each 0.8 to 1.8 °C, higher code lowers the null | 1.19 to 1.32 °C | core extracted |
-| crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.8 to 131.2 nA/°C, 47.2 to 53.6 °C, 0.57 °C, 60.7° | core extracted |
-| model agreement (Verilog-A model against the transistors) | ≤ 0.5 °C at tt | 0.060 °C (0.052 at ss_cold, 0.050 at ff_hot, single-corner runs) | model against core extracted |
+| crossings (tsense_crossings.toml, six corners) | slope, null, linearity, phase margin | all met: 105.8 to 131.2 nA/°C, 47.2 to 53.6 °C, 0.57 °C, 60.6° | core extracted |
+| model agreement (Verilog-A model against the transistors) | ≤ 0.5 °C at tt | 0.063 °C | model against core extracted |
 
 The drawn core passes the kit's DRC and matches its schematic in LVS (signoff/tsense_core.toml,
 doc/layout.rst). signoff/pending lists what is not met or not built: VALID's own rows, not built since
-the pin was removed (design-review fault D1, doc/design_notes.rst), and the hv MOS longer than the
-kit's PCell form allows. Four faults are planted and caught: the
+the pin was removed (design-review fault D1, doc/design_notes.rst), the hv MOS longer than the
+kit's PCell form allows, the 1.4 V aim for the wake-up VCE at ff, 3.6 V, -40 °C, and two crossing
+wake-up runs that give no figures. Four faults are planted and caught: the
 bridge's PTAT side fed from PG_C and its CTAT side from PG_P (model_agree, since the model fitted
 from block runs keeps its sign), the OTA's inputs swapped (ctat_pm), TRIM[0] and TRIM[2] exchanged
 in the tap tree (trim_step_low), each drawn in the schematic and the layout alike, and one outer Q8

@@ -3,13 +3,14 @@
 tsense is an on-die temperature sensor for a smart-power chip on IHP SG13G2. It runs from the chip's
 3.0 to 3.6 V supply on sg13_hv devices and delivers a differential output current that is zero at
 about 50 °C and changes by about 117 nA/°C from -40 to 150 °C. The chip's supervisor enables it for
-short windows: it settles within 12 µs of EN and draws under 20 nA when off, even at 150 °C.
+short windows: it settles within 12 µs of EN and draws under 0.1 µA when off, even at 150 °C.
 
 Every figure on this page is from ngspice with the kit's models at the named corner. The core
 (tsense_ptat, tsense_ota, tsense_vbe2i and tsense_bridge) is simulated as drawn, extracted from its
 layout with its capacitance, and the start-up and power-down cells as schematics with estimated
-wire loads ("core extracted"). The run is named beside each figure. "signoff run" is the
-`signoff run signoff/tsense.toml` that CI made on a clean clone of this revision.
+wire loads ("core extracted"). The run is named beside each figure. "signoff run" is one
+`signoff run signoff/tsense.toml` of this circuit (revision e4070c7, unchanged since in every file
+the run reads), the run that CI makes.
 
 ## How it works
 
@@ -97,28 +98,28 @@ mismatch).
 
 ## Characteristics
 
-All figures are from the signoff run, core extracted, except the two rows of bench wakeup, which
-are from single-corner runs (`signoff sim`) made after VALID was removed.
+All figures are from the signoff run, core extracted, except where the row says otherwise.
 
 | parameter | condition | ss_cold | tt | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
 | slope | -40 to 150 °C, TRIM open | 105.8 | 117.5 | 131.2 nA/°C | 80 to 160 | bench tempco |
 | null | TRIM open | 52.1 | 50.0 | 48.8 °C | 30 to 70 | bench tempco |
 | deviation from line | -40 to 150 °C | 0.57 | 0.46 | 0.37 °C | ≤ 3 | bench tempco |
-| CTAT loop phase margin | codes 0000, 1000, 1111, -40 to 150 °C | 61.6 | 61.2 | 60.9° | ≥ 55 | bench loop |
+| CTAT loop phase margin | codes 0000, 1000, 1111, -40 to 150 °C | 61.6 | 61.1 | 60.8° | ≥ 55 | bench loop |
 | CTAT loop gain at DC, least | same | 49.9 | 51.6 | 49.9 dB | ≥ 40 | bench loop |
 | wake-up to 100 nA | EN through 1 kΩ, 10 ns edge | 9.7 | 9.3 | 10.7 µs | ≤ 20 at ss_cold | bench wakeup |
-| weak pull current | pin held opposite its rest level, -40 to 150 °C | 21 | 30 | 42 nA | ≤ 50 | bench pulls |
+| weak pull current | pin held opposite its rest level, -40 to 150 °C | 19 | 26 | 34 nA | ≤ 50 | bench pulls |
+| open pins on a supply ramp | EN and TRIM open, 1 µs and 10 µs ramps from 0 V: largest abs(I_diff); supply current from 5 µs after the ramp | 9.9 nA; 0.062 µA | 8.6 nA; 0.071 µA | 5.8 nA; 0.111 µA | ≤ 100 nA; ≤ 1 µA | bench power_ramp |
 | supply shift | 3.0 to 3.6 V | | 0.31 °C | | ≤ 1.5 at tt | bench supply |
-| supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.64 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
-| enabled current | | 53 | 61 | 80 µA | ≤ 120 at tt | bench power |
-| off current | 150 °C, pins driven or open | 0.010 | 0.013 | 0.019 µA | ≤ 1 (stretch) | bench power |
-| model agreement, reading | -40 to 150 °C, model against transistors | 0.05 | 0.06 | 0.05 °C | ≤ 0.5 at tt | bench model |
+| supply rejection, VDD to I_diff | 1 kHz to 10 MHz, largest | | 1.67 µA/V (at 126 kHz) | | ≤ 2 at tt | bench psrr |
+| enabled current | | 52 | 61 | 79 µA | ≤ 120 at tt | bench power |
+| off current | 150 °C, pins driven or open | 0.040 | 0.054 | 0.071 µA | ≤ 1 (stretch) | bench power |
+| model agreement, reading | -40 to 150 °C, model against transistors | 0.05 | 0.063 | 0.05 °C | ≤ 0.5 at tt | bench model (ss_cold and ff_hot: single-corner runs before VALID was removed) |
 | null spread | 40 mismatch samples, tt | | sigma 2.06 °C | | ≤ 2.667 (stretch) | bench null |
 | PTAT current after supply ramp | 1 µs and 1 ms ramps, EN late | 1.35 | 1.92 | 3.18 µA | ≥ 1 | bench startup |
 | largest npn13G2 VCE | enabled, -40 to 150 °C | 0.77 | 0.76 | 0.76 V | ≤ 1.5 | bench tempco |
-| largest npn13G2 VCE | off, waking and settled | 1.09 | 1.02 | 1.11 V | ≤ 1.5 | bench wakeup |
-| largest npn13G2 VCE | EN high, 1 µs and 1 ms supply ramps, dip to 1.2 V | 1.19 | 1.05 | 1.21 V | ≤ 1.5 | bench vce |
+| largest npn13G2 VCE | off, waking and settled, codes 0000, 1000, 1111 | 1.09 | 1.02 | 1.11 V | ≤ 1.5 | bench wakeup |
+| largest npn13G2 VCE | EN high, 1 µs and 1 ms supply ramps, dip to 1.2 V, codes 0000, 1000, 1111 | 1.20 | 1.06 | 1.23 V | ≤ 1.5 | bench vce |
 | OTA window margin, low / high | -40 to 150 °C, bench loop | 0.19 / 0.98 | 0.57 / 0.62 | 0.93 / 0.27 V | 0.2 V aimed | bench loop |
 | bridge VDS - VDSAT, smallest | -40 to 150 °C | 0.122 | 0.125 | 0.128 V | 0.1 V aimed | bench tempco |
 
