@@ -587,13 +587,13 @@ Attempts, each run on the schematic start-up and power-down cells with the extra
    rejection on a 60 to 130 mV/µs edge, above any floor that still lets VALID rise at 3.0 V at
    ss_cold.
 4. No switched hysteresis, so there is no loop through the
-   divider, and a 10 pF lead (CF, 82 µm MIM) across the divider's upper part, so that on a falling
+   divider, and a 10 pF feed-forward capacitor (CF, 82 µm MIM) across the divider's upper part, so that on a falling
    supply VF drops faster than VDD / 2.9 and the comparator trips about 0.2 V earlier on a 10 µs
-   edge. At DC the lead is open and VF is a plain tap. Scratch runs at tt: valid_deep_dip 60 nA
+   edge. At DC the capacitor is open and VF is a plain tap. Scratch runs at tt: valid_deep_dip 60 nA
    (VALID falls at 3.08 V), valid_shallow_dip 148 nA (VALID falls at 3.08 V, the output is 110 nA
    off at 3.12 V), not met; the scratch tempco at ss_cold converged (105.80 nA/°C, 52.08 °C).
 
-5. With the lead, VF rose with VDT at once on the enable edge, so the floor read as met before the
+5. With CF in, VF rose with VDT at once on the enable edge, so the floor read as met before the
    timer's comparator had pulled its output up, and VALID pulsed high for 17 ns after each EN
    rising edge (bench wakeup at tt, no figures printed). The timer comparator's output TO is now
    parked at VSS, so that ND is high while off, and ND's load resistor is switched off by ENI, so
@@ -673,7 +673,7 @@ three transients ran through, and the run was stopped unfinished;
 bench null (40 samples), model and power, and startup at ff_hot, have not been run on this cell.
 Bench power_ramp at tt met its four rows on it (VALID 17 µV, 9.4 nA, 0.071 µA, 5.6 %).
 
-The shallow dip is not met by a level floor. Even a lead that made VF follow every fast change of
+The shallow dip is not met by a level floor. Even a feed-forward capacitor that made VF follow every fast change of
 VDD in full would trip only once VDD has fallen by VF's margin, 0.17 V at tt and 0.28 V at ff_hot,
 later than the output moves. Meeting it needs a faster CTAT loop against the supply or a check on
 the supply's slope, which this design leaves out on purpose.

@@ -194,7 +194,7 @@ its layout with the start-up and power-down cells as schematics).
      - The VCE rows run codes 0000, 1000 and 1111, and signoff/tsense_crossings.toml holds both at
        ff, 3.6 V, -40 °C. The peak is set by the pass-gate boost, which stays on while I_C is under a
        third of an I_P that overshoots in the kick. With VALID's comparators gone the peak is
-       1.412 V. Not fixed: the 1.4 V aim is missed, and a smaller boost sink that met it stalled
+       1.412 V (signoff run of signoff/tsense_crossings.toml, core extracted). Not fixed: the 1.4 V aim is missed, and a smaller boost sink that met it stalled
        other runs (signoff/pending, e3_vce_aim; doc/design_notes.rst).
      - Rows npn_vce_window (bench wakeup) and npn_vce_supply (bench vce) at ff_3v6_m40 and at the
        three corners, codes 0000, 1000 and 1111.
@@ -222,6 +222,7 @@ its layout with the start-up and power-down cells as schematics).
      - The attempts compared a supply divider with a bandgap-like level from the PTAT cell (VBE
        plus I_P R_X), since (I_P + I_C) R_X falls with I_C below about 2.7 V and read a 2.0 V dip as
        a good supply. No level floor meets the dip rows at tt: on a 10 µs edge the output is 110 nA
-       off at 3.12 V, above any floor that still lets VALID rise at 3.0 V at ss_cold.
+       off at 3.12 V (bench valid_shallow_dip at tt, single-corner run, core extracted), above any
+       floor that still lets VALID rise at 3.0 V at ss_cold.
      - Not built: valid_shallow_dip and valid_deep_dip stand in signoff/pending; the floors printed
        at -40, 27 and 150 °C are in doc/design_notes.rst.
