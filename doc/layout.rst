@@ -34,3 +34,12 @@ included), LVS against build/core/tsense_core.spice (the four cells' schematics 
 and the core bench on the extracted netlist at tt, ss_cold and ff_hot. The drawn core is 1.18e5 µm²
 (the deck's area figure, CI run). The planted fault layout_emitter puts one outer Q8 unit's emitter on VSS
 and must fail LVS.
+
+Rule M1.e asks for 0.22 µm beside a Metal1 line wider than 0.3 µm where the two run side by side for
+more than 1 µm. The kit's deck passes a 0.185 µm slot of that length inside one Metal1 shape: the
+core as drawn at f1b08bb had six, each between a dummy finger's source strap (3.86 or 7.86 µm wide)
+and the tie line that joins it at the ring, and passed the deck (run_drc.py, deep and flat mode). In
+tsense_ptat and tsense_bridge each dummy finger's source strap now runs on to its tie line
+(layout/tsense_ptat.tcl, layout/tsense_bridge.tcl). No check in CI looks for such slots; a look-up
+of this layout's GDS, run once and not kept (a KLayout space check that counts notches, with the
+figures of M1.e, M1.f and Mn.e, Metal1 to Metal5), found none.

@@ -143,6 +143,8 @@ proc draw_tsense_bridge {} {
         if {$name eq "DUMMY"} {
             bridge::rect metal1 [expr {$x + 2.02}] [expr {$y_pcm - 8.34}] [expr {$x + 2.23}] [expr {$y_ntap_top + 0.1}]
             bridge::rect metal1 [expr {$x + $cx1}] [expr {$y_pcm - 8.34}] [expr {$x + 2.23}] [expr {$y_pcm - 8.04}]
+            # the source strap runs on to the tie line: no slot under 0.22 um beside it (M1.e)
+            bridge::rect metal1 [expr {$x + $cx2}] [expr {$y_pcm + 8.04}] [expr {$x + 2.23}] [expr {$y_ntap_top + 0.1}]
             continue
         }
         set gate [expr {$name in {MAP MRP MX} ? "PG_P" : "PG_C"}]
@@ -206,6 +208,8 @@ proc draw_tsense_bridge {} {
         if {$name eq "DUMMY"} {
             bridge::rect metal1 [expr {$x + 4.02}] $ring_p [expr {$x + 4.23}] [expr {$y_ncm + 8.34}]
             bridge::rect metal1 [expr {$x + $nx2}] [expr {$y_ncm + 8.04}] [expr {$x + 4.23}] [expr {$y_ncm + 8.34}]
+            # the source strap runs on to the tie line: no slot under 0.22 um beside it (M1.e)
+            bridge::rect metal1 [expr {$x + $nx2}] $ring_p [expr {$x + 4.23}] [expr {$y_ncm - 8.04}]
             continue
         }
         set gate [expr {$name in {MNSC MNRC} ? "NREF_C" : "NREF_P"}]

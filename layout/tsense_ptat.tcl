@@ -333,6 +333,8 @@ proc draw_tsense_ptat {} {
         if {$name eq "DUMMY"} {
             ptat::rect metal1 [expr {$x + 2.02}] [expr {$y_mirror - 8.34}] [expr {$x + 2.23}] $y_source
             ptat::rect metal1 [expr {$x + $cx1}] [expr {$y_mirror - 8.34}] [expr {$x + 2.23}] [expr {$y_mirror - 8.04}]
+            # the source strap runs on to the tie line: no slot under 0.22 um beside it (M1.e)
+            ptat::rect metal1 [expr {$x + $cx2}] [expr {$y_mirror + 8.04}] [expr {$x + 2.23}] $y_source
             continue
         }
         set x_gate($name) [expr {$x + $gxc}]
