@@ -9,13 +9,16 @@ holds the slope, null, linearity and phase-margin rows at all six, and the two V
 3.6 V, -40 °C, where the wake-up VCE is highest. ``make crossings`` runs tempco, loop and wakeup at
 all six with ``signoff sim``.
 
-The tempco and loop figures below are from one ``signoff run signoff/tsense_crossings.toml`` of this
-revision, and the wake-up figures from single-corner ``signoff sim`` runs of bench wakeup on it,
-all with the core extracted from its layout (capacitance) and the start-up and power-down cells as
-schematics. tempco and loop sweep temperature themselves (-40 to 150 °C, loop at codes 0000, 1000
-and 1111), so the crossings that differ only in temperature share their tempco and loop figures.
-wakeup runs at each crossing's own temperature, at codes 1000, 0000 and 1111, and its settling is
-the time until the output stays within 100 nA of its settled value.
+The tempco and loop figures below are from one ``signoff run signoff/tsense_crossings.toml`` of
+revision f916cdb, and the wake-up figures from single-corner ``signoff sim`` runs of bench wakeup at
+revision 8b2e29d, not rerun since; the core's layout has since gained Metal1 on the supply straps of
+six dummy fingers (doc/layout.rst), and at ff, 3.6 V, -40 °C, the one crossing where the
+configuration runs bench wakeup, f916cdb gives the same figures (8.1 µs, 1.41 V). All are with the
+core extracted from its layout (capacitance) and the start-up and power-down cells as schematics.
+tempco and loop sweep temperature themselves (-40 to 150 °C, loop at codes 0000, 1000 and 1111), so
+the crossings that differ only in temperature share their tempco and loop figures. wakeup runs at
+each crossing's own temperature, at codes 1000, 0000 and 1111, and its settling is the time until
+the output stays within 100 nA of its settled value.
 
 The OTA window margins are the distances of the OTA output from its floor and its ceiling, worst
 over the sweep. The plan aims at 0.2 V on each side.

@@ -33,8 +33,7 @@ hand-written SPICE in spice/.
 
 ## Results
 
-Figures are from one `signoff run signoff/tsense.toml` of this circuit (revision b2025ab; of the
-files the run reads, only a comment in bench/startup.sp has changed since) and one
+Figures are from one `signoff run signoff/tsense.toml` of this circuit (revision f916cdb) and one
 `signoff run signoff/tsense_crossings.toml`, the same runs that CI makes. Every bench of the
 sensor simulates the core as drawn, extracted from its layout with its capacitance, together with
 the start-up and power-down cells as schematics ("core extracted" below; signoff's own table calls
@@ -45,7 +44,7 @@ corners: ss_cold (ss, 3.0 V, -40 °C, passives and bipolars wcs), tt (3.3 V, 27 
 | row | limit | result | view |
 |---|---|---|---|
 | slope | 80 to 160 nA/°C, every corner | 105.8 to 131.2 nA/°C | core extracted |
-| core slope (own row, tsense_core.toml) | 80 to 160 nA/°C, every corner | 106.0 to 131.3 nA/°C (CI run of 4032e6a; the core and this configuration are unchanged since) | extracted core alone |
+| core slope (own row, tsense_core.toml) | 80 to 160 nA/°C, every corner | 106.0 to 131.3 nA/°C (CI run of f916cdb) | extracted core alone |
 | null, untrimmed | 30 to 70 °C, every corner | 48.8 to 52.1 °C | core extracted |
 | linearity | ≤ 3 °C, every corner | 0.57 °C worst | core extracted |
 | CTAT loop phase margin | ≥ 55°, every corner, -40 to 150 °C, 3 codes | 60.8° worst | core extracted |
@@ -87,7 +86,7 @@ netlists from the schematics):
 `signoff` is the project's sign-off tool and is required. `signoff run signoff/tsense.toml` judges
 every row of the specification; only a last line of `SIGNOFF PASS` is signed off. CI (`.ci/run`) runs
 `make test` and `make transfer`, then `signoff run` on each configuration in signoff/, then prints
-signoff/pending; on an 8-core machine the whole run took 84 minutes (revision b2025ab).
+signoff/pending; on an 8-core machine the whole run took 73 minutes (revision f916cdb).
 
 Other targets: `make layout` draws the core into build/layout/tsense_core.gds (Magic, the scripts
 in layout/); `make model` compiles the Verilog-A model into build/model/tsense.osdi (OpenVAF);

@@ -10,8 +10,7 @@ Every figure on this page is from ngspice with the kit's models at the named cor
 (tsense_ptat, tsense_ota, tsense_vbe2i and tsense_bridge) is simulated as drawn, extracted from its
 layout with its capacitance, and the start-up and power-down cells as schematics without wire
 load ("core extracted"). The run is named beside each figure. "signoff run" is one
-`signoff run signoff/tsense.toml` of this circuit (revision b2025ab; of the files the run reads, only
-a comment in bench/startup.sp has changed since), the run that CI makes.
+`signoff run signoff/tsense.toml` of this circuit (revision f916cdb), the run that CI makes.
 
 ## How it works
 
