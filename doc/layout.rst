@@ -36,10 +36,10 @@ and the core bench on the extracted netlist at tt, ss_cold and ff_hot. The drawn
 and must fail LVS.
 
 Rule M1.e asks for 0.22 µm beside a Metal1 line wider than 0.3 µm where the two run side by side for
-more than 1 µm. The kit's deck passes a 0.185 µm slot of that length inside one Metal1 shape: the
-core as drawn at f1b08bb had six, each between a dummy finger's source strap (3.86 or 7.86 µm wide)
-and the tie line that joins it at the ring, and passed the deck (run_drc.py, deep and flat mode). In
-tsense_ptat and tsense_bridge each dummy finger's source strap now runs on to its tie line
-(layout/tsense_ptat.tcl, layout/tsense_bridge.tcl). No check in CI looks for such slots; a look-up
-of this layout's GDS, run once and not kept (a KLayout space check that counts notches, with the
-figures of M1.e, M1.f and Mn.e, Metal1 to Metal5), found none.
+more than 1 µm. The kit's deck does not report a narrower slot inside one Metal1 shape (run_drc.py,
+deep and flat mode, on a copy of the core with six 0.185 µm slots). In tsense_ptat and tsense_bridge
+each dummy finger's source strap (3.86 or 7.86 µm wide) therefore runs on to the tie line that joins
+it at the ring, leaving no slot between them (layout/tsense_ptat.tcl, layout/tsense_bridge.tcl). No
+check in CI looks for such slots; a look-up of this layout's GDS, run once and not kept (a KLayout
+space check that counts notches, with the figures of M1.e, M1.f and Mn.e, Metal1 to Metal5), found
+none.
